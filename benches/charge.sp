@@ -1,0 +1,113 @@
+penbolo charge bench
+
+* default for a run by hand
+.param vdd=5.0
+
+* bench levels
+.include $ROOT/benches/lib/levels.sp
+
+* supply
+vsupply vdd 0 {vdd}
+
+* unit and its column reference
+xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vbn vsupp supp vrst rst rsel col readout_unit
+xref vdd 0 vinj vpc vnc vsref blind vbn col column_reference
+
+* estimated loads of the other rows and the column wires
+ccol_est col 0 2p
+cvbn_est vbn 0 28p
+cvsupp_est vsupp 0 1.5p
+
+* bolometers
+rbol1 bol1 0 10meg
+rbol2 bol2 0 10meg
+rbol3 bol3 0 10meg
+rbol4 bol4 0 10meg
+rblind blind 0 10meg
+
+* signal, 5 nA more drawn from bolometer 1 in the third frame
+isignal bol1 0 dc 0 pulse(0 5n 8m 10n 10n 1.1m 12m)
+
+* strobes through 500 Ohm
+* The dc values hold bolometer 1 selected, reset and sample on for the
+* calibration search. The pulses are integrations 4 ms apart: select 25 us
+* before reset ends, reset for 15 us, sample for 2 us ending 3 us before
+* reset, then 3 ms of idle. The first frame brings the hold node and VBN
+* from the operating point to their frame state, the second is the dark
+* frame and the third the signal frame.
+vsel1_strobe sel1_s 0 dc {vdd} pulse(0 {vdd} 5u 10n 10n 1.03m 4m)
+rsel1_strobe sel1_s sel1 500
+vsel2_strobe sel2_s 0 0
+rsel2_strobe sel2_s sel2 500
+vsel3_strobe sel3_s 0 0
+rsel3_strobe sel3_s sel3 500
+vsel4_strobe sel4_s 0 0
+rsel4_strobe sel4_s sel4 500
+vsupp_strobe supp_s 0 dc {vdd} pulse(0 {vdd} 25u 10n 10n 2u 4m)
+rsupp_strobe supp_s supp 500
+vrst_strobe rst_s 0 dc {vdd} pulse(0 {vdd} 15u 10n 10n 15u 4m)
+rrst_strobe rst_s rst 500
+vrsel_strobe rsel_s 0 dc 0 pulse(0 {vdd} 5u 10n 10n 1.03m 4m)
+rrsel_strobe rsel_s rsel 500
+
+* VSupp source, set by the calibration search
+vsupp_src vsupp_s 0 1.8
+rsupp_src vsupp_s vsupp 20k
+
+* Lower gmin from its default of 1e-12 S, which would leak 3 pA from the
+* hold node, far more than the kit's junction models give.
+.options gmin=1e-15
+
+* Calibrate with a DC search. The reset switch holds the integration node
+* at vrst, so the reset level's source carries the net current of the
+* selected bolometer's mirror and the sink. The search keeps the highest
+* code whose sink is still at most the mirrored current (floor side).
+.control
+set num_threads=1
+
+* search the VSupp code, most significant bit first
+setplot const
+let code = 0
+let bit = 512
+while bit >= 1
+  let trial = code + bit
+  let level = 1.8 + trial * 2.2 / 1023
+  alter vsupp_src dc = $&level
+  op
+  if i(vrst_src) >= 0
+    let const.code = const.trial
+  end
+  destroy
+  setplot const
+  let bit = floor(bit / 2)
+end
+let level = 1.8 + code * 2.2 / 1023
+alter vsupp_src dc = $&level
+let cal_code = code
+print cal_code
+
+* integrate a dark frame and a 5 nA frame after a first frame
+tran 1u 9.0305m 0 2u
+let dark_start = 1e99
+let dark_end = 1e99
+let signal_start = 1e99
+let signal_end = 1e99
+meas tran dark_start find v(xunit.nint) at=4030.5u
+meas tran dark_end find v(xunit.nint) at=5030.5u
+meas tran signal_start find v(xunit.nint) at=8030.5u
+meas tran signal_end find v(xunit.nint) at=9030.5u
+if dark_start > 1e98 or dark_end > 1e98 or signal_start > 1e98 or signal_end > 1e98
+  echo "Error: charge measure failed"
+end
+
+* Take C_INT as drawn at this corner and sample, mismatch included, from the
+* capacitor inside the kit's MIM subcircuit.
+let cint_pf = @c.xunit.xcint.c1[capacitance] * 1e12
+let dark_step = dark_end - dark_start
+let signal_step = signal_end - signal_start
+let charge_pc = (signal_step - dark_step) * cint_pf
+let error_pct = abs(charge_pc - 5) / 5 * 100
+print cint_pf dark_step signal_step charge_pc error_pct
+.endc
+
+.end

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The channel plan was reviewed against the specification before design work started, by hand calculation from
+the kit's model cards and without simulation. A second review added two cases, which were then run on the
+schematic. Each finding below gives the case that fails, how serious it is, what the design does about it and
+the row or printed figure that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PMOS mirror devices of 60 um2 at 0.4 V overdrive give a ratio spread of 3.0 to 3.3 % at 3 sigma with
+       12 mV um of threshold mismatch, which alone uses up the 3 % charge limit.
+     - serious
+     - Each mirror device has at least 450 um2, drawn as series stacks because the model bins end at
+       L = 20 um.
+     - Row charge with ten mismatch samples at tt. The 100-sample charge run is to come with the mismatch
+       work and is listed in signoff/pending.
+   * - R2
+     - A 1.0 to 3.5 V VSupp span moves the triode device's overdrive 13:1, so the trim slope at the 140 nA end
+       reaches 160 to 280 nA/V and one code step alone costs 0.4 to 0.7 nA against a 0.70 nA limit.
+     - serious
+     - The span is 1.8 to 4.0 V. The slope is budgeted at its steepest point and the comparator offset at
+       5 mV at 3 sigma.
+     - Rows residual, suppression_low and suppression_high. The suppression bench prints the steepest slope
+       (slope_max_na_per_v) and the largest code step (code_step_max_na).
+   * - R3
+     - The injection device's source sits 2 V above its body, so with its gate at 2.6 V the bolometer sees
+       only 1.4 to 1.5 V and carries 140 to 150 nA.
+     - serious
+     - VINJ is about 3.3 V, set so the bolometer sees at least 2.0 V at ss_cold, and the reference
+       replicates it. The benches make the 5 nA signal as a current source across the bolometer.
+     - The main bench prints each bolometer's voltage and current at every corner. Row swing.
+   * - R4
+     - After a step that rails the integration node, only the 1 uA load pulls the column line down, so a
+       3 V fall takes 6 to 8 us and the next CDS sample sees a line still falling. A bit clears wrongly and
+       the search ends far off with no flag.
+     - serious
+     - Reset lasts 15 us and az falls 1 us after reset.
+     - The main bench's 260 nA bolometer rails on its first trial at every corner, and the bench prints the
+       column line at each CDS sample. Rows main_residual_typical and main_residual.
+   * - R5
+     - A mirror ratio of 1.017 misses the injection loss (1.1 to 1.5 % of the signal) and the integration
+       node's own parasitics (0.5 to 1 % beyond C_INT).
+     - moderate
+     - The ratio is about 1.02, set from simulation, and the MIM top plate is on the integration node.
+     - Rows charge, main_charge_typical and main_charge.
+   * - R6
+     - A sink that just reaches 260 nA cannot cancel a 260 nA bolometer, whose mirrored current is about
+       265 nA and up to 272 nA with mismatch.
+     - moderate
+     - The sink is designed to at most 135 nA at code 0 and at least 275 nA at code 1023.
+     - Rows suppression_high and residual, and the main bench's 260 nA bolometer.
+   * - R7
+     - On the low-corner C_INT, 5 pC is 1.71 V, and with the positive residual the node needs about 3.66 V
+       against a 3.6 V ceiling. The follower's gate-source voltage at ss_cold is about 0.9 V.
+     - moderate
+     - The PMOS cascode is sized for about 0.2 V of saturation voltage, the column load for under 0.15 V,
+       and the swing is budgeted on the low-corner capacitor.
+     - Rows swing and inl at every corner. The crossing runs are listed in signoff/pending until they are
+       recorded.
+   * - R8
+     - Mirror devices of 450 um2 put 0.8 to 1.8 pF on the diode node, which takes 9 to 19 us to slew from
+       idle, longer than a 10 us select lead.
+     - moderate
+     - The select signal rises 25 us before reset ends.
+     - The main bench, which selects the four bolometers in turn after idle gaps.
+   * - R9
+     - An NMOS sample switch passes only about 2.8 V at 4.5 V, below the top of the VSupp span.
+     - moderate
+     - The sample switch is a transmission gate.
+     - Rows suppression_high and hold at ss_cold and ff_hot.
+   * - S1
+     - With an undegenerated reference diode, a common drift of bolometer bias (substrate warming by 2.5 %)
+       moves the degenerated sink by only 60 to 70 % as much, leaving 0.75 to 1 % of bias after calibration.
+     - serious
+     - The reference leg is a copy of the sink leg with its triode gate at a fixed mid-span level (vsref,
+       2.9 V), so the sink follows a common change one for one near mid-span. The column load gets its own
+       undegenerated diode, because the degenerated bias line sits too high for a low-saturation load.
+     - To come: a bench that moves the blind and pixel bolometers together after calibration, listed in
+       signoff/pending.
+   * - S2
+     - In frames the hold capacitor is sampled while the sink is still collapsed from idle, and reset later
+       restores the triode drop, which couples up to about 9 mV onto the hold node through the triode's
+       gate. In the search the sink already conducts at sampling, so the code does not include that shift.
+     - serious
+     - The sample strobe ends 3 us before reset ends, with the integration node at vrst and the mirror and
+       sink settled, in the search and in frames alike.
+     - The main bench, which puts a 3 ms idle with no bolometer selected before each measured frame. Rows
+       main_residual_typical and main_residual.
