@@ -55,8 +55,9 @@ vsupp_src vsupp_s 0 1.8
 rsupp_src vsupp_s vsupp 20k
 
 * Lower gmin from its default of 1e-12 S, which would leak 3 pA from the
-* hold node, far more than the kit's junction models give.
-.options gmin=1e-15
+* hold node, far more than the kit's junction models give. Integrate with
+* Gear, since the trapezoidal rule rings on the mirror's diode node.
+.options gmin=1e-15 method=gear
 
 * Calibrate with a DC search. The reset switch holds the integration node
 * at vrst, so the reset level's source carries the net current of the

@@ -47,8 +47,9 @@ rsupp_src vsupp_s vsupp 20k
 
 * Lower gmin from its default of 1e-12 S. ngspice puts gmin across every
 * junction, which at 1 pA/V would leak 3 pA from the hold node, a hundred
-* times what the kit's junction and GIDL models give at 70 C.
-.options gmin=1e-15
+* times what the kit's junction and GIDL models give at 70 C. Integrate
+* with Gear, since the trapezoidal rule rings on the mirror's diode node.
+.options gmin=1e-15 method=gear
 
 * The reset switch holds the integration node at vrst and no bolometer is
 * selected, so the reset level's source carries the sink current alone.

@@ -52,7 +52,7 @@ rsupp_src vsupp_s vsupp 20k
 
 .control
 set num_threads=1
-save i(vsupply) i(vlogic) v(vdd) v(vdig)
+save i(vsupply) i(vlogic) v(vdd) v(vdig) i(vrst_src) v(vrst_s)
 tran 0.1u 1069.7u
 
 * average each supply over selection, reset, integration and readout
@@ -62,6 +62,10 @@ meas tran vdd_current avg i(vsupply) from=10u to=1069.7u
 meas tran vdig_current avg i(vlogic) from=10u to=1069.7u
 meas tran vdd_level find v(vdd) at=500u
 meas tran vdig_level find v(vdig) at=500u
+
+* The reset level feeds the idle switch and the reset, so its power counts too.
+let reset_power_wave = -i(vrst_src) * v(vrst_s)
+meas tran reset_power avg reset_power_wave from=10u to=1069.7u
 
 * Check that the run reached the end of the window, because an average over
 * an empty window reads 0 with no error.
@@ -89,9 +93,11 @@ end
 * print the powers in uW
 let analog_uw = -vdd_current * vdd_level * 1e6
 let logic_uw = -vdig_current * vdig_level * 1e6
-let channel_uw = analog_uw + logic_uw
+let reset_level_uw = reset_power * 1e6
+let channel_uw = analog_uw + logic_uw + reset_level_uw
 echo "analog_uw = $&analog_uw"
 echo "logic_uw = $&logic_uw"
+echo "reset_level_uw = $&reset_level_uw"
 echo "channel_uw = $&channel_uw"
 .endc
 

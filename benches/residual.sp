@@ -75,6 +75,22 @@ foreach target 140e-9 200e-9 260e-9
   let bias_na = bias * 1e9
   echo "level: offset $offset A, bias $&bias_na nA, code $code, frame step $&step V"
   echo "$offset $&bias_na $code $&step" >> residual_levels.txt
+
+  * let the blind and pixel bolometers fall 2.5 % together after calibration at 200 nA
+  if abs($target - 200e-9) < 1e-12
+    alter rbol1 = 9.75meg
+    alter rblind = 9.75meg
+    tran 1u 4335u
+    meas tran start_v find v(xchan.xunit.nint) at=3330u
+    meas tran end_v find v(xchan.xunit.nint) at=4330u
+    meas tran bias find i(vam1) at=3330u
+    let step = end_v - start_v
+    let bias_na = bias * 1e9
+    echo "drift: bias $&bias_na nA, code $code, frame step $&step V"
+    echo "$&bias_na $code $&step" > residual_drift.txt
+    alter rbol1 = 10meg
+    alter rblind = 10meg
+  end
 end
 
 * capacitance of C_INT as the kit models it at this corner and sample

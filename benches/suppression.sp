@@ -41,14 +41,14 @@ rrst_strobe rst_s rst 500
 vrsel_strobe rsel_s 0 0
 rrsel_strobe rsel_s rsel 500
 
-* VSupp source, 1.8 V at code 0 to 4.0 V at code 1023
-vsupp_src vsupp_s 0 1.8
+* VSupp source, 1.8 V at code 0 to 4.0 V at code 1023, and a 20 ms ramp
+* over the span for the code sweep
+vsupp_src vsupp_s 0 dc 1.8 pwl(0 1.8 100u 1.8 20.1m 4.0)
 rsupp_src vsupp_s vsupp 20k
 
-* Give every node a 1 TOhm shunt. The idle unit has nodes with no DC path
-* (mirror stacks, follower source), and without it each code of the sweep
-* falls back to gmin stepping. It takes at most 4 pA from the sink.
-.options rshunt=1e12
+* Integrate with Gear, since the trapezoidal rule rings on the mirror's
+* diode node.
+.options method=gear
 
 * No bolometer is selected and the reset switch holds the integration node
 * at vrst, so the reset level's source carries the sink current alone.
@@ -58,7 +58,7 @@ set num_threads=1
 * sink at code 0
 op
 let sink_min_na = -i(vrst_src) * 1e9
-let node_error = abs(v(vrst) - 1.5)
+let node_error = abs(v(xunit.nint) - v(vrst_s))
 if node_error > 0.05
   echo "Error: integration node not held at vrst at code 0"
 end
@@ -68,18 +68,23 @@ print sink_min_na
 alter vsupp_src dc = 4.0
 op
 let sink_max_na = -i(vrst_src) * 1e9
-let node_error = abs(v(vrst) - 1.5)
+let node_error = abs(v(xunit.nint) - v(vrst_s))
 if node_error > 0.05
   echo "Error: integration node not held at vrst at code 1023"
 end
 print sink_max_na
 
-* sweep every code for the trim slope and code step
-dc vsupp_src 1.8 4.001 2.1505376344086e-3
+* Sweep every code on a slow ramp. A DC sweep falls back to gmin stepping
+* at each code and takes minutes. The ramp moves the sink by under 0.02 nA
+* from its DC value.
+tran 19.550342u 20.1m 100u 20u
+linearize v(vsupp_s) i(vrst_src)
+let volts = v(vsupp_s)
 let sink = -i(vrst_src)
+setscale volts
 let points = length(sink)
 wrdata suppression_sweep.txt sink
-echo "sweep of $&points codes written"
+echo "ramp over $&points codes written"
 .endc
 
 .end

@@ -22,10 +22,13 @@ def test_known_answer(tmp_path):
     print("residual post: known levels")
     shutil.copy(os.path.join(CASES, "residual_levels_known.txt"), tmp_path / "residual_levels.txt")
     shutil.copy(os.path.join(CASES, "residual_cint_known.txt"), tmp_path / "residual_cint.txt")
+    shutil.copy(os.path.join(CASES, "residual_drift_known.txt"), tmp_path / "residual_drift.txt")
     result = run_in(tmp_path)
     assert result.returncode == 0, result.stderr
     # 3.3 pF x 3 mV / 1 ms = 9.9 pA of 262 nA
     assert "error_pct = 0.0038" in result.stdout
+    # 3.3 pF x 31 mV / 1 ms = 102.3 pA of 205.1 nA
+    assert "drift_pct = 0.0499" in result.stdout
 
 
 def test_worst_in_both_orders():
@@ -47,6 +50,21 @@ def test_garbled_levels_fail():
     print("residual post: a garbled levels file")
     with pytest.raises(ValueError):
         residual.load_levels(os.path.join(CASES, "residual_levels_garbled.txt"))
+
+
+def test_garbled_drift_fails():
+    print("residual post: a garbled drift file")
+    with pytest.raises(ValueError):
+        residual.load_drift(os.path.join(CASES, "residual_drift_garbled.txt"))
+
+
+def test_missing_drift_fails(tmp_path):
+    print("residual post: levels without the drift row")
+    shutil.copy(os.path.join(CASES, "residual_levels_known.txt"), tmp_path / "residual_levels.txt")
+    shutil.copy(os.path.join(CASES, "residual_cint_known.txt"), tmp_path / "residual_cint.txt")
+    result = run_in(tmp_path)
+    assert result.returncode != 0
+    assert "drift_pct" not in result.stdout
 
 
 def test_missing_files_fail(tmp_path):

@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 20 -440 0 0 {name=l11 sig_type=std_logic lab=clkb}
 N 80 -440 100 -440 {lab=vss}
 C {devices/lab_pin.sym} 100 -440 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {same switch, so both inputs take the same charge when they open} 170 -480 0 0 0.2 0.2 {}
-T {clock buffer} 1000 -1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1060 -980 0 0 {name=Mclock_p1
+T {clock buffer} 1600 -1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -980 0 0 {name=Mclock_p1
 W=0.42
 L=4
 nf=1
@@ -90,16 +90,16 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 -1010 1080 -1030 {lab=vdd}
-C {devices/lab_pin.sym} 1080 -1030 3 0 {name=l13 sig_type=std_logic lab=vdd}
-N 1080 -950 1080 -930 {lab=clkb}
-C {devices/lab_pin.sym} 1080 -930 1 0 {name=l14 sig_type=std_logic lab=clkb}
-N 1040 -980 1020 -980 {lab=clk}
-C {devices/lab_pin.sym} 1020 -980 0 0 {name=l15 sig_type=std_logic lab=clk}
-N 1080 -980 1100 -980 {lab=vdd}
-C {devices/lab_pin.sym} 1100 -980 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {long devices: little crowbar current on the 10 ns clock edge} 1170 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -840 0 0 {name=Mclock_n1
+N 1680 -1010 1680 -1030 {lab=vdd}
+C {devices/lab_pin.sym} 1680 -1030 3 0 {name=l13 sig_type=std_logic lab=vdd}
+N 1680 -950 1680 -930 {lab=clkb}
+C {devices/lab_pin.sym} 1680 -930 1 0 {name=l14 sig_type=std_logic lab=clkb}
+N 1640 -980 1620 -980 {lab=clk}
+C {devices/lab_pin.sym} 1620 -980 0 0 {name=l15 sig_type=std_logic lab=clk}
+N 1680 -980 1700 -980 {lab=vdd}
+C {devices/lab_pin.sym} 1700 -980 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {long devices: little crowbar current on the 10 ns clock edge} 1770 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -840 0 0 {name=Mclock_n1
 W=0.42
 L=4
 nf=1
@@ -113,16 +113,16 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 -870 1080 -890 {lab=clkb}
-C {devices/lab_pin.sym} 1080 -890 3 0 {name=l17 sig_type=std_logic lab=clkb}
-N 1080 -810 1080 -790 {lab=vss}
-C {devices/lab_pin.sym} 1080 -790 1 0 {name=l18 sig_type=std_logic lab=vss}
-N 1040 -840 1020 -840 {lab=clk}
-C {devices/lab_pin.sym} 1020 -840 0 0 {name=l19 sig_type=std_logic lab=clk}
-N 1080 -840 1100 -840 {lab=vss}
-C {devices/lab_pin.sym} 1100 -840 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {clkb falls in about 5 ns, close to the az edge} 1170 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1060 -660 0 0 {name=Mclock_p2
+N 1680 -870 1680 -890 {lab=clkb}
+C {devices/lab_pin.sym} 1680 -890 3 0 {name=l17 sig_type=std_logic lab=clkb}
+N 1680 -810 1680 -790 {lab=vss}
+C {devices/lab_pin.sym} 1680 -790 1 0 {name=l18 sig_type=std_logic lab=vss}
+N 1640 -840 1620 -840 {lab=clk}
+C {devices/lab_pin.sym} 1620 -840 0 0 {name=l19 sig_type=std_logic lab=clk}
+N 1680 -840 1700 -840 {lab=vss}
+C {devices/lab_pin.sym} 1700 -840 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {clkb falls in about 5 ns, close to the az edge} 1770 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -660 0 0 {name=Mclock_p2
 W=0.42
 L=4
 nf=1
@@ -136,16 +136,16 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 -690 1080 -710 {lab=vdd}
-C {devices/lab_pin.sym} 1080 -710 3 0 {name=l21 sig_type=std_logic lab=vdd}
-N 1080 -630 1080 -610 {lab=clkd}
-C {devices/lab_pin.sym} 1080 -610 1 0 {name=l22 sig_type=std_logic lab=clkd}
-N 1040 -660 1020 -660 {lab=clkb}
-C {devices/lab_pin.sym} 1020 -660 0 0 {name=l23 sig_type=std_logic lab=clkb}
-N 1080 -660 1100 -660 {lab=vdd}
-C {devices/lab_pin.sym} 1100 -660 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {weak pull-up, strong pull-down: clkd rises only once clkb} 1170 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -520 0 0 {name=Mclock_n2
+N 1680 -690 1680 -710 {lab=vdd}
+C {devices/lab_pin.sym} 1680 -710 3 0 {name=l21 sig_type=std_logic lab=vdd}
+N 1680 -630 1680 -610 {lab=clkd}
+C {devices/lab_pin.sym} 1680 -610 1 0 {name=l22 sig_type=std_logic lab=clkd}
+N 1640 -660 1620 -660 {lab=clkb}
+C {devices/lab_pin.sym} 1620 -660 0 0 {name=l23 sig_type=std_logic lab=clkb}
+N 1680 -660 1700 -660 {lab=vdd}
+C {devices/lab_pin.sym} 1700 -660 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {weak pull-up, strong pull-down: clkd rises only once clkb} 1770 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -520 0 0 {name=Mclock_n2
 W=2
 L=0.5
 nf=1
@@ -159,15 +159,15 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 -550 1080 -570 {lab=clkd}
-C {devices/lab_pin.sym} 1080 -570 3 0 {name=l25 sig_type=std_logic lab=clkd}
-N 1080 -490 1080 -470 {lab=vss}
-C {devices/lab_pin.sym} 1080 -470 1 0 {name=l26 sig_type=std_logic lab=vss}
-N 1040 -520 1020 -520 {lab=clkb}
-C {devices/lab_pin.sym} 1020 -520 0 0 {name=l27 sig_type=std_logic lab=clkb}
-N 1080 -520 1100 -520 {lab=vss}
-C {devices/lab_pin.sym} 1100 -520 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {is below about 1.5 V, when Mswitch_n is off} 1170 -560 0 0 0.2 0.2 {}
+N 1680 -550 1680 -570 {lab=clkd}
+C {devices/lab_pin.sym} 1680 -570 3 0 {name=l25 sig_type=std_logic lab=clkd}
+N 1680 -490 1680 -470 {lab=vss}
+C {devices/lab_pin.sym} 1680 -470 1 0 {name=l26 sig_type=std_logic lab=vss}
+N 1640 -520 1620 -520 {lab=clkb}
+C {devices/lab_pin.sym} 1620 -520 0 0 {name=l27 sig_type=std_logic lab=clkb}
+N 1680 -520 1700 -520 {lab=vss}
+C {devices/lab_pin.sym} 1700 -520 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {is below about 1.5 V, when Mswitch_n is off} 1770 -560 0 0 0.2 0.2 {}
 T {StrongARM latch} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -180 0 0 {name=Mreset_outp
 W=0.42
@@ -191,7 +191,7 @@ N 40 -180 20 -180 {lab=clkd}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l31 sig_type=std_logic lab=clkd}
 N 80 -180 100 -180 {lab=vdd}
 C {devices/lab_pin.sym} 100 -180 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {reset devices: smallest size, they precharge in a few ns} 170 -220 0 0 0.2 0.2 {}
+T {smallest size: precharges outp in a few ns} 170 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -20 0 0 {name=Mreset_outn
 W=0.42
 L=0.5
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 20 -20 0 0 {name=l35 sig_type=std_logic lab=clkd}
 N 80 -20 100 -20 {lab=vdd}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {} 170 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 140 0 0 {name=Mreset_xp
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 140 0 0 {name=Mequalize
 W=0.42
 L=0.5
 nf=1
@@ -229,41 +229,20 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 80 110 80 90 {lab=vdd}
-C {devices/lab_pin.sym} 80 90 3 0 {name=l37 sig_type=std_logic lab=vdd}
+N 80 110 80 90 {lab=xn}
+C {devices/lab_pin.sym} 80 90 3 0 {name=l37 sig_type=std_logic lab=xn}
 N 80 170 80 190 {lab=xp}
 C {devices/lab_pin.sym} 80 190 1 0 {name=l38 sig_type=std_logic lab=xp}
 N 40 140 20 140 {lab=clkd}
 C {devices/lab_pin.sym} 20 140 0 0 {name=l39 sig_type=std_logic lab=clkd}
 N 80 140 100 140 {lab=vdd}
 C {devices/lab_pin.sym} 100 140 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {} 170 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 300 0 0 {name=Mreset_xn
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 80 270 80 250 {lab=vdd}
-C {devices/lab_pin.sym} 80 250 3 0 {name=l41 sig_type=std_logic lab=vdd}
-N 80 330 80 350 {lab=xn}
-C {devices/lab_pin.sym} 80 350 1 0 {name=l42 sig_type=std_logic lab=xn}
-N 40 300 20 300 {lab=clkd}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l43 sig_type=std_logic lab=clkd}
-N 80 300 100 300 {lab=vdd}
-C {devices/lab_pin.sym} 100 300 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {} 170 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1060 -180 0 0 {name=Mlatch_pp
+T {shorts xp to xn in reset, so a large step leaves no memory} 170 100 0 0 0.2 0.2 {}
+T {xp and xn have no reset devices of their own. They precharge to about vdd - 1.3 V through Mlatch_np and Mlatch_nn,} 0 260 0 0 0.2 0.2 {}
+T {because the charge that a reset device injects there was worth 0.5 mV of offset sigma.} 0 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -180 0 0 {name=Mlatch_pp
 W=2
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,18 +254,18 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 -210 1080 -230 {lab=vdd}
-C {devices/lab_pin.sym} 1080 -230 3 0 {name=l45 sig_type=std_logic lab=vdd}
-N 1080 -150 1080 -130 {lab=outp}
-C {devices/lab_pin.sym} 1080 -130 1 0 {name=l46 sig_type=std_logic lab=outp}
-N 1040 -180 1020 -180 {lab=outn}
-C {devices/lab_pin.sym} 1020 -180 0 0 {name=l47 sig_type=std_logic lab=outn}
-N 1080 -180 1100 -180 {lab=vdd}
-C {devices/lab_pin.sym} 1100 -180 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {2 x 2 um: 12 mV of pair mismatch, about 0.4 mV at the input} 1170 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1060 -20 0 0 {name=Mlatch_pn
+N 1680 -210 1680 -230 {lab=vdd}
+C {devices/lab_pin.sym} 1680 -230 3 0 {name=l41 sig_type=std_logic lab=vdd}
+N 1680 -150 1680 -130 {lab=outp}
+C {devices/lab_pin.sym} 1680 -130 1 0 {name=l42 sig_type=std_logic lab=outp}
+N 1640 -180 1620 -180 {lab=outn}
+C {devices/lab_pin.sym} 1620 -180 0 0 {name=l43 sig_type=std_logic lab=outn}
+N 1680 -180 1700 -180 {lab=vdd}
+C {devices/lab_pin.sym} 1700 -180 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {2 x 4 um: 6 mV of pair mismatch, about 0.15 mV at col} 1770 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -20 0 0 {name=Mlatch_pn
 W=2
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -298,16 +277,16 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 -50 1080 -70 {lab=vdd}
-C {devices/lab_pin.sym} 1080 -70 3 0 {name=l49 sig_type=std_logic lab=vdd}
-N 1080 10 1080 30 {lab=outn}
-C {devices/lab_pin.sym} 1080 30 1 0 {name=l50 sig_type=std_logic lab=outn}
-N 1040 -20 1020 -20 {lab=outp}
-C {devices/lab_pin.sym} 1020 -20 0 0 {name=l51 sig_type=std_logic lab=outp}
-N 1080 -20 1100 -20 {lab=vdd}
-C {devices/lab_pin.sym} 1100 -20 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {} 1170 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 140 0 0 {name=Mlatch_np
+N 1680 -50 1680 -70 {lab=vdd}
+C {devices/lab_pin.sym} 1680 -70 3 0 {name=l45 sig_type=std_logic lab=vdd}
+N 1680 10 1680 30 {lab=outn}
+C {devices/lab_pin.sym} 1680 30 1 0 {name=l46 sig_type=std_logic lab=outn}
+N 1640 -20 1620 -20 {lab=outp}
+C {devices/lab_pin.sym} 1620 -20 0 0 {name=l47 sig_type=std_logic lab=outp}
+N 1680 -20 1700 -20 {lab=vdd}
+C {devices/lab_pin.sym} 1700 -20 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {} 1770 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 140 0 0 {name=Mlatch_np
 W=2
 L=2
 nf=1
@@ -321,16 +300,16 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 110 1080 90 {lab=outp}
-C {devices/lab_pin.sym} 1080 90 3 0 {name=l53 sig_type=std_logic lab=outp}
-N 1080 170 1080 190 {lab=xp}
-C {devices/lab_pin.sym} 1080 190 1 0 {name=l54 sig_type=std_logic lab=xp}
-N 1040 140 1020 140 {lab=outn}
-C {devices/lab_pin.sym} 1020 140 0 0 {name=l55 sig_type=std_logic lab=outn}
-N 1080 140 1100 140 {lab=vss}
-C {devices/lab_pin.sym} 1100 140 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {2 x 2 um: 8.2 mV of pair mismatch, about 0.2 mV at the input} 1170 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 300 0 0 {name=Mlatch_nn
+N 1680 110 1680 90 {lab=outp}
+C {devices/lab_pin.sym} 1680 90 3 0 {name=l49 sig_type=std_logic lab=outp}
+N 1680 170 1680 190 {lab=xp}
+C {devices/lab_pin.sym} 1680 190 1 0 {name=l50 sig_type=std_logic lab=xp}
+N 1640 140 1620 140 {lab=outn}
+C {devices/lab_pin.sym} 1620 140 0 0 {name=l51 sig_type=std_logic lab=outn}
+N 1680 140 1700 140 {lab=vss}
+C {devices/lab_pin.sym} 1700 140 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {2 x 2 um: 5.8 mV of pair mismatch, about 0.06 mV at col} 1770 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 300 0 0 {name=Mlatch_nn
 W=2
 L=2
 nf=1
@@ -344,17 +323,17 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 270 1080 250 {lab=outn}
-C {devices/lab_pin.sym} 1080 250 3 0 {name=l57 sig_type=std_logic lab=outn}
-N 1080 330 1080 350 {lab=xn}
-C {devices/lab_pin.sym} 1080 350 1 0 {name=l58 sig_type=std_logic lab=xn}
-N 1040 300 1020 300 {lab=outp}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l59 sig_type=std_logic lab=outp}
-N 1080 300 1100 300 {lab=vss}
-C {devices/lab_pin.sym} 1100 300 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {} 1170 260 0 0 0.2 0.2 {}
+N 1680 270 1680 250 {lab=outn}
+C {devices/lab_pin.sym} 1680 250 3 0 {name=l53 sig_type=std_logic lab=outn}
+N 1680 330 1680 350 {lab=xn}
+C {devices/lab_pin.sym} 1680 350 1 0 {name=l54 sig_type=std_logic lab=xn}
+N 1640 300 1620 300 {lab=outp}
+C {devices/lab_pin.sym} 1620 300 0 0 {name=l55 sig_type=std_logic lab=outp}
+N 1680 300 1700 300 {lab=vss}
+C {devices/lab_pin.sym} 1700 300 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {} 1770 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 500 0 0 {name=Minput_p
-W=10
+W=12
 L=10
 nf=1
 mult=1
@@ -368,16 +347,16 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 N 80 470 80 450 {lab=xp}
-C {devices/lab_pin.sym} 80 450 3 0 {name=l61 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 80 450 3 0 {name=l57 sig_type=std_logic lab=xp}
 N 80 530 80 550 {lab=tail}
-C {devices/lab_pin.sym} 80 550 1 0 {name=l62 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 80 550 1 0 {name=l58 sig_type=std_logic lab=tail}
 N 40 500 20 500 {lab=ninp}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l63 sig_type=std_logic lab=ninp}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l59 sig_type=std_logic lab=ninp}
 N 80 500 100 500 {lab=vss}
-C {devices/lab_pin.sym} 100 500 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {10 x 10 um: the kit's 8.2 mV um gives 1.16 mV sigma for the pair} 170 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 500 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {12 x 10 um: the kit's 8.2 mV um gives 1.06 mV sigma for the pair} 170 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 660 0 0 {name=Minput_n
-W=10
+W=12
 L=10
 nf=1
 mult=1
@@ -391,15 +370,15 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 N 80 630 80 610 {lab=xn}
-C {devices/lab_pin.sym} 80 610 3 0 {name=l65 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 80 610 3 0 {name=l61 sig_type=std_logic lab=xn}
 N 80 690 80 710 {lab=tail}
-C {devices/lab_pin.sym} 80 710 1 0 {name=l66 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 80 710 1 0 {name=l62 sig_type=std_logic lab=tail}
 N 40 660 20 660 {lab=ninn}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l67 sig_type=std_logic lab=ninn}
+C {devices/lab_pin.sym} 20 660 0 0 {name=l63 sig_type=std_logic lab=ninn}
 N 80 660 100 660 {lab=vss}
-C {devices/lab_pin.sym} 100 660 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 660 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {} 170 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 500 0 0 {name=Mtail
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 500 0 0 {name=Mtail
 W=0.42
 L=5
 nf=1
@@ -413,16 +392,16 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 470 1080 450 {lab=tail}
-C {devices/lab_pin.sym} 1080 450 3 0 {name=l69 sig_type=std_logic lab=tail}
-N 1080 530 1080 550 {lab=vss}
-C {devices/lab_pin.sym} 1080 550 1 0 {name=l70 sig_type=std_logic lab=vss}
-N 1040 500 1020 500 {lab=clkd}
-C {devices/lab_pin.sym} 1020 500 0 0 {name=l71 sig_type=std_logic lab=clkd}
-N 1080 500 1100 500 {lab=vss}
-C {devices/lab_pin.sym} 1100 500 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {weak tail: a few uA keep the pair near weak inversion, so its gain of about 30 hides the latch mismatch} 1170 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1060 660 0 0 {name=Mtail_precharge
+N 1680 470 1680 450 {lab=tail}
+C {devices/lab_pin.sym} 1680 450 3 0 {name=l65 sig_type=std_logic lab=tail}
+N 1680 530 1680 550 {lab=vss}
+C {devices/lab_pin.sym} 1680 550 1 0 {name=l66 sig_type=std_logic lab=vss}
+N 1640 500 1620 500 {lab=clkd}
+C {devices/lab_pin.sym} 1620 500 0 0 {name=l67 sig_type=std_logic lab=clkd}
+N 1680 500 1700 500 {lab=vss}
+C {devices/lab_pin.sym} 1700 500 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {weak tail: a few uA keep the pair near weak inversion, so its gain of about 30 hides the latch mismatch} 1770 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 660 0 0 {name=Mtail_precharge
 W=0.42
 L=0.5
 nf=1
@@ -436,18 +415,18 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1080 630 1080 610 {lab=vdd}
-C {devices/lab_pin.sym} 1080 610 3 0 {name=l73 sig_type=std_logic lab=vdd}
-N 1080 690 1080 710 {lab=tail}
-C {devices/lab_pin.sym} 1080 710 1 0 {name=l74 sig_type=std_logic lab=tail}
-N 1040 660 1020 660 {lab=clkd}
-C {devices/lab_pin.sym} 1020 660 0 0 {name=l75 sig_type=std_logic lab=clkd}
-N 1080 660 1100 660 {lab=vdd}
-C {devices/lab_pin.sym} 1100 660 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {holds the tail at vdd in reset, so the pair's gate charge is the same when az falls and when clk rises} 1170 620 0 0 0.2 0.2 {}
-T {SR latch on vdig} 2000 -1090 0 0 0.2 0.2 {}
-T {NAND latch driven by outp and outn. Its input threshold is below 1 V, so the common fall of both outputs does not set it.} 2000 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 -960 0 0 {name=Mset_p1
+N 1680 630 1680 610 {lab=vdd}
+C {devices/lab_pin.sym} 1680 610 3 0 {name=l69 sig_type=std_logic lab=vdd}
+N 1680 690 1680 710 {lab=tail}
+C {devices/lab_pin.sym} 1680 710 1 0 {name=l70 sig_type=std_logic lab=tail}
+N 1640 660 1620 660 {lab=clkd}
+C {devices/lab_pin.sym} 1620 660 0 0 {name=l71 sig_type=std_logic lab=clkd}
+N 1680 660 1700 660 {lab=vdd}
+C {devices/lab_pin.sym} 1700 660 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {holds the tail at vdd in reset, so the pair's gate charge is the same when az falls and when clk rises} 1770 620 0 0 0.2 0.2 {}
+T {SR latch on vdig} 3200 -1090 0 0 0.2 0.2 {}
+T {NAND latch driven by outp and outn. Its input threshold is below 1 V, so the common fall of both outputs does not set it.} 3200 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3260 -960 0 0 {name=Mset_p1
 W=0.84
 L=0.5
 nf=1
@@ -461,16 +440,16 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 2080 -990 2080 -1010 {lab=vdig}
-C {devices/lab_pin.sym} 2080 -1010 3 0 {name=l77 sig_type=std_logic lab=vdig}
-N 2080 -930 2080 -910 {lab=dec}
-C {devices/lab_pin.sym} 2080 -910 1 0 {name=l78 sig_type=std_logic lab=dec}
-N 2040 -960 2020 -960 {lab=outp}
-C {devices/lab_pin.sym} 2020 -960 0 0 {name=l79 sig_type=std_logic lab=outp}
-N 2080 -960 2100 -960 {lab=vdig}
-C {devices/lab_pin.sym} 2100 -960 0 1 {name=l80 sig_type=std_logic lab=vdig}
-T {5 V gates on vdig devices, which the oxide takes} 2170 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 -800 0 0 {name=Mset_p2
+N 3280 -990 3280 -1010 {lab=vdig}
+C {devices/lab_pin.sym} 3280 -1010 3 0 {name=l73 sig_type=std_logic lab=vdig}
+N 3280 -930 3280 -910 {lab=dec}
+C {devices/lab_pin.sym} 3280 -910 1 0 {name=l74 sig_type=std_logic lab=dec}
+N 3240 -960 3220 -960 {lab=outp}
+C {devices/lab_pin.sym} 3220 -960 0 0 {name=l75 sig_type=std_logic lab=outp}
+N 3280 -960 3300 -960 {lab=vdig}
+C {devices/lab_pin.sym} 3300 -960 0 1 {name=l76 sig_type=std_logic lab=vdig}
+T {5 V gates on vdig devices, which the oxide takes} 3370 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3260 -800 0 0 {name=Mset_p2
 W=0.84
 L=0.5
 nf=1
@@ -484,16 +463,16 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 2080 -830 2080 -850 {lab=vdig}
-C {devices/lab_pin.sym} 2080 -850 3 0 {name=l81 sig_type=std_logic lab=vdig}
-N 2080 -770 2080 -750 {lab=dec}
-C {devices/lab_pin.sym} 2080 -750 1 0 {name=l82 sig_type=std_logic lab=dec}
-N 2040 -800 2020 -800 {lab=decb}
-C {devices/lab_pin.sym} 2020 -800 0 0 {name=l83 sig_type=std_logic lab=decb}
-N 2080 -800 2100 -800 {lab=vdig}
-C {devices/lab_pin.sym} 2100 -800 0 1 {name=l84 sig_type=std_logic lab=vdig}
-T {} 2170 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 -640 0 0 {name=Mset_n1
+N 3280 -830 3280 -850 {lab=vdig}
+C {devices/lab_pin.sym} 3280 -850 3 0 {name=l77 sig_type=std_logic lab=vdig}
+N 3280 -770 3280 -750 {lab=dec}
+C {devices/lab_pin.sym} 3280 -750 1 0 {name=l78 sig_type=std_logic lab=dec}
+N 3240 -800 3220 -800 {lab=decb}
+C {devices/lab_pin.sym} 3220 -800 0 0 {name=l79 sig_type=std_logic lab=decb}
+N 3280 -800 3300 -800 {lab=vdig}
+C {devices/lab_pin.sym} 3300 -800 0 1 {name=l80 sig_type=std_logic lab=vdig}
+T {} 3370 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 -640 0 0 {name=Mset_n1
 W=0.84
 L=0.5
 nf=1
@@ -507,16 +486,16 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 2080 -670 2080 -690 {lab=dec}
-C {devices/lab_pin.sym} 2080 -690 3 0 {name=l85 sig_type=std_logic lab=dec}
-N 2080 -610 2080 -590 {lab=set_stack}
-C {devices/lab_pin.sym} 2080 -590 1 0 {name=l86 sig_type=std_logic lab=set_stack}
-N 2040 -640 2020 -640 {lab=outp}
-C {devices/lab_pin.sym} 2020 -640 0 0 {name=l87 sig_type=std_logic lab=outp}
-N 2080 -640 2100 -640 {lab=vss}
-C {devices/lab_pin.sym} 2100 -640 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {0.84 um: switches the 10 fF logic load at 1.62 V} 2170 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 -480 0 0 {name=Mset_n2
+N 3280 -670 3280 -690 {lab=dec}
+C {devices/lab_pin.sym} 3280 -690 3 0 {name=l81 sig_type=std_logic lab=dec}
+N 3280 -610 3280 -590 {lab=set_stack}
+C {devices/lab_pin.sym} 3280 -590 1 0 {name=l82 sig_type=std_logic lab=set_stack}
+N 3240 -640 3220 -640 {lab=outp}
+C {devices/lab_pin.sym} 3220 -640 0 0 {name=l83 sig_type=std_logic lab=outp}
+N 3280 -640 3300 -640 {lab=vss}
+C {devices/lab_pin.sym} 3300 -640 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {0.84 um: switches the 10 fF logic load at 1.62 V} 3370 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 -480 0 0 {name=Mset_n2
 W=0.84
 L=0.5
 nf=1
@@ -530,16 +509,16 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 2080 -510 2080 -530 {lab=set_stack}
-C {devices/lab_pin.sym} 2080 -530 3 0 {name=l89 sig_type=std_logic lab=set_stack}
-N 2080 -450 2080 -430 {lab=vss}
-C {devices/lab_pin.sym} 2080 -430 1 0 {name=l90 sig_type=std_logic lab=vss}
-N 2040 -480 2020 -480 {lab=decb}
-C {devices/lab_pin.sym} 2020 -480 0 0 {name=l91 sig_type=std_logic lab=decb}
-N 2080 -480 2100 -480 {lab=vss}
-C {devices/lab_pin.sym} 2100 -480 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {} 2170 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 -300 0 0 {name=Mclear_p1
+N 3280 -510 3280 -530 {lab=set_stack}
+C {devices/lab_pin.sym} 3280 -530 3 0 {name=l85 sig_type=std_logic lab=set_stack}
+N 3280 -450 3280 -430 {lab=vss}
+C {devices/lab_pin.sym} 3280 -430 1 0 {name=l86 sig_type=std_logic lab=vss}
+N 3240 -480 3220 -480 {lab=decb}
+C {devices/lab_pin.sym} 3220 -480 0 0 {name=l87 sig_type=std_logic lab=decb}
+N 3280 -480 3300 -480 {lab=vss}
+C {devices/lab_pin.sym} 3300 -480 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {} 3370 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3260 -300 0 0 {name=Mclear_p1
 W=0.84
 L=0.5
 nf=1
@@ -553,16 +532,16 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 2080 -330 2080 -350 {lab=vdig}
-C {devices/lab_pin.sym} 2080 -350 3 0 {name=l93 sig_type=std_logic lab=vdig}
-N 2080 -270 2080 -250 {lab=decb}
-C {devices/lab_pin.sym} 2080 -250 1 0 {name=l94 sig_type=std_logic lab=decb}
-N 2040 -300 2020 -300 {lab=outn}
-C {devices/lab_pin.sym} 2020 -300 0 0 {name=l95 sig_type=std_logic lab=outn}
-N 2080 -300 2100 -300 {lab=vdig}
-C {devices/lab_pin.sym} 2100 -300 0 1 {name=l96 sig_type=std_logic lab=vdig}
-T {} 2170 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 -140 0 0 {name=Mclear_p2
+N 3280 -330 3280 -350 {lab=vdig}
+C {devices/lab_pin.sym} 3280 -350 3 0 {name=l89 sig_type=std_logic lab=vdig}
+N 3280 -270 3280 -250 {lab=decb}
+C {devices/lab_pin.sym} 3280 -250 1 0 {name=l90 sig_type=std_logic lab=decb}
+N 3240 -300 3220 -300 {lab=outn}
+C {devices/lab_pin.sym} 3220 -300 0 0 {name=l91 sig_type=std_logic lab=outn}
+N 3280 -300 3300 -300 {lab=vdig}
+C {devices/lab_pin.sym} 3300 -300 0 1 {name=l92 sig_type=std_logic lab=vdig}
+T {} 3370 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3260 -140 0 0 {name=Mclear_p2
 W=0.84
 L=0.5
 nf=1
@@ -576,16 +555,16 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 2080 -170 2080 -190 {lab=vdig}
-C {devices/lab_pin.sym} 2080 -190 3 0 {name=l97 sig_type=std_logic lab=vdig}
-N 2080 -110 2080 -90 {lab=decb}
-C {devices/lab_pin.sym} 2080 -90 1 0 {name=l98 sig_type=std_logic lab=decb}
-N 2040 -140 2020 -140 {lab=dec}
-C {devices/lab_pin.sym} 2020 -140 0 0 {name=l99 sig_type=std_logic lab=dec}
-N 2080 -140 2100 -140 {lab=vdig}
-C {devices/lab_pin.sym} 2100 -140 0 1 {name=l100 sig_type=std_logic lab=vdig}
-T {} 2170 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 20 0 0 {name=Mclear_n1
+N 3280 -170 3280 -190 {lab=vdig}
+C {devices/lab_pin.sym} 3280 -190 3 0 {name=l93 sig_type=std_logic lab=vdig}
+N 3280 -110 3280 -90 {lab=decb}
+C {devices/lab_pin.sym} 3280 -90 1 0 {name=l94 sig_type=std_logic lab=decb}
+N 3240 -140 3220 -140 {lab=dec}
+C {devices/lab_pin.sym} 3220 -140 0 0 {name=l95 sig_type=std_logic lab=dec}
+N 3280 -140 3300 -140 {lab=vdig}
+C {devices/lab_pin.sym} 3300 -140 0 1 {name=l96 sig_type=std_logic lab=vdig}
+T {} 3370 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 20 0 0 {name=Mclear_n1
 W=0.84
 L=0.5
 nf=1
@@ -599,16 +578,16 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 2080 -10 2080 -30 {lab=decb}
-C {devices/lab_pin.sym} 2080 -30 3 0 {name=l101 sig_type=std_logic lab=decb}
-N 2080 50 2080 70 {lab=clear_stack}
-C {devices/lab_pin.sym} 2080 70 1 0 {name=l102 sig_type=std_logic lab=clear_stack}
-N 2040 20 2020 20 {lab=outn}
-C {devices/lab_pin.sym} 2020 20 0 0 {name=l103 sig_type=std_logic lab=outn}
-N 2080 20 2100 20 {lab=vss}
-C {devices/lab_pin.sym} 2100 20 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {} 2170 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 180 0 0 {name=Mclear_n2
+N 3280 -10 3280 -30 {lab=decb}
+C {devices/lab_pin.sym} 3280 -30 3 0 {name=l97 sig_type=std_logic lab=decb}
+N 3280 50 3280 70 {lab=clear_stack}
+C {devices/lab_pin.sym} 3280 70 1 0 {name=l98 sig_type=std_logic lab=clear_stack}
+N 3240 20 3220 20 {lab=outn}
+C {devices/lab_pin.sym} 3220 20 0 0 {name=l99 sig_type=std_logic lab=outn}
+N 3280 20 3300 20 {lab=vss}
+C {devices/lab_pin.sym} 3300 20 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {} 3370 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 180 0 0 {name=Mclear_n2
 W=0.84
 L=0.5
 nf=1
@@ -622,61 +601,61 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 2080 150 2080 130 {lab=clear_stack}
-C {devices/lab_pin.sym} 2080 130 3 0 {name=l105 sig_type=std_logic lab=clear_stack}
-N 2080 210 2080 230 {lab=vss}
-C {devices/lab_pin.sym} 2080 230 1 0 {name=l106 sig_type=std_logic lab=vss}
-N 2040 180 2020 180 {lab=dec}
-C {devices/lab_pin.sym} 2020 180 0 0 {name=l107 sig_type=std_logic lab=dec}
-N 2080 180 2100 180 {lab=vss}
-C {devices/lab_pin.sym} 2100 180 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {} 2170 140 0 0 0.2 0.2 {}
-T {estimated wire loads, matched on each pair of nets} 2000 360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2060 460 0 0 {name=Cwire_ninp m=1 value=5f footprint=1206 device="estimated wire load"}
-N 2060 430 2060 410 {lab=ninp}
-C {devices/lab_pin.sym} 2060 410 3 0 {name=l109 sig_type=std_logic lab=ninp}
-N 2060 490 2060 510 {lab=vss}
-C {devices/lab_pin.sym} 2060 510 1 0 {name=l110 sig_type=std_logic lab=vss}
-T {estimated wire load} 2080 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2260 460 0 0 {name=Cwire_ninn m=1 value=5f footprint=1206 device="estimated wire load"}
-N 2260 430 2260 410 {lab=ninn}
-C {devices/lab_pin.sym} 2260 410 3 0 {name=l111 sig_type=std_logic lab=ninn}
-N 2260 490 2260 510 {lab=vss}
-C {devices/lab_pin.sym} 2260 510 1 0 {name=l112 sig_type=std_logic lab=vss}
-T {estimated wire load} 2280 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2460 460 0 0 {name=Cwire_outp m=1 value=3f footprint=1206 device="estimated wire load"}
-N 2460 430 2460 410 {lab=outp}
-C {devices/lab_pin.sym} 2460 410 3 0 {name=l113 sig_type=std_logic lab=outp}
-N 2460 490 2460 510 {lab=vss}
-C {devices/lab_pin.sym} 2460 510 1 0 {name=l114 sig_type=std_logic lab=vss}
-T {estimated wire load} 2480 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2660 460 0 0 {name=Cwire_outn m=1 value=3f footprint=1206 device="estimated wire load"}
-N 2660 430 2660 410 {lab=outn}
-C {devices/lab_pin.sym} 2660 410 3 0 {name=l115 sig_type=std_logic lab=outn}
-N 2660 490 2660 510 {lab=vss}
-C {devices/lab_pin.sym} 2660 510 1 0 {name=l116 sig_type=std_logic lab=vss}
-T {estimated wire load} 2680 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2060 620 0 0 {name=Cwire_xp m=1 value=2f footprint=1206 device="estimated wire load"}
-N 2060 590 2060 570 {lab=xp}
-C {devices/lab_pin.sym} 2060 570 3 0 {name=l117 sig_type=std_logic lab=xp}
-N 2060 650 2060 670 {lab=vss}
-C {devices/lab_pin.sym} 2060 670 1 0 {name=l118 sig_type=std_logic lab=vss}
-T {estimated wire load} 2080 610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2260 620 0 0 {name=Cwire_xn m=1 value=2f footprint=1206 device="estimated wire load"}
-N 2260 590 2260 570 {lab=xn}
-C {devices/lab_pin.sym} 2260 570 3 0 {name=l119 sig_type=std_logic lab=xn}
-N 2260 650 2260 670 {lab=vss}
-C {devices/lab_pin.sym} 2260 670 1 0 {name=l120 sig_type=std_logic lab=vss}
-T {estimated wire load} 2280 610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2460 620 0 0 {name=Cwire_tail m=1 value=2f footprint=1206 device="estimated wire load"}
-N 2460 590 2460 570 {lab=tail}
-C {devices/lab_pin.sym} 2460 570 3 0 {name=l121 sig_type=std_logic lab=tail}
-N 2460 650 2460 670 {lab=vss}
-C {devices/lab_pin.sym} 2460 670 1 0 {name=l122 sig_type=std_logic lab=vss}
-T {estimated wire load} 2480 610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2660 620 0 0 {name=Cwire_clkd m=1 value=5f footprint=1206 device="estimated wire load"}
-N 2660 590 2660 570 {lab=clkd}
-C {devices/lab_pin.sym} 2660 570 3 0 {name=l123 sig_type=std_logic lab=clkd}
-N 2660 650 2660 670 {lab=vss}
-C {devices/lab_pin.sym} 2660 670 1 0 {name=l124 sig_type=std_logic lab=vss}
-T {estimated wire load} 2680 610 0 0 0.2 0.2 {}
+N 3280 150 3280 130 {lab=clear_stack}
+C {devices/lab_pin.sym} 3280 130 3 0 {name=l101 sig_type=std_logic lab=clear_stack}
+N 3280 210 3280 230 {lab=vss}
+C {devices/lab_pin.sym} 3280 230 1 0 {name=l102 sig_type=std_logic lab=vss}
+N 3240 180 3220 180 {lab=dec}
+C {devices/lab_pin.sym} 3220 180 0 0 {name=l103 sig_type=std_logic lab=dec}
+N 3280 180 3300 180 {lab=vss}
+C {devices/lab_pin.sym} 3300 180 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {} 3370 140 0 0 0.2 0.2 {}
+T {estimated wire loads, matched on each pair of nets} 3200 360 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3260 460 0 0 {name=Cwire_ninp m=1 value=5f footprint=1206 device="estimated wire load"}
+N 3260 430 3260 410 {lab=ninp}
+C {devices/lab_pin.sym} 3260 410 3 0 {name=l105 sig_type=std_logic lab=ninp}
+N 3260 490 3260 510 {lab=vss}
+C {devices/lab_pin.sym} 3260 510 1 0 {name=l106 sig_type=std_logic lab=vss}
+T {estimated wire load} 3280 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3460 460 0 0 {name=Cwire_ninn m=1 value=5f footprint=1206 device="estimated wire load"}
+N 3460 430 3460 410 {lab=ninn}
+C {devices/lab_pin.sym} 3460 410 3 0 {name=l107 sig_type=std_logic lab=ninn}
+N 3460 490 3460 510 {lab=vss}
+C {devices/lab_pin.sym} 3460 510 1 0 {name=l108 sig_type=std_logic lab=vss}
+T {estimated wire load} 3480 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3660 460 0 0 {name=Cwire_outp m=1 value=3f footprint=1206 device="estimated wire load"}
+N 3660 430 3660 410 {lab=outp}
+C {devices/lab_pin.sym} 3660 410 3 0 {name=l109 sig_type=std_logic lab=outp}
+N 3660 490 3660 510 {lab=vss}
+C {devices/lab_pin.sym} 3660 510 1 0 {name=l110 sig_type=std_logic lab=vss}
+T {estimated wire load} 3680 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3860 460 0 0 {name=Cwire_outn m=1 value=3f footprint=1206 device="estimated wire load"}
+N 3860 430 3860 410 {lab=outn}
+C {devices/lab_pin.sym} 3860 410 3 0 {name=l111 sig_type=std_logic lab=outn}
+N 3860 490 3860 510 {lab=vss}
+C {devices/lab_pin.sym} 3860 510 1 0 {name=l112 sig_type=std_logic lab=vss}
+T {estimated wire load} 3880 450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3260 620 0 0 {name=Cwire_xp m=1 value=2f footprint=1206 device="estimated wire load"}
+N 3260 590 3260 570 {lab=xp}
+C {devices/lab_pin.sym} 3260 570 3 0 {name=l113 sig_type=std_logic lab=xp}
+N 3260 650 3260 670 {lab=vss}
+C {devices/lab_pin.sym} 3260 670 1 0 {name=l114 sig_type=std_logic lab=vss}
+T {estimated wire load} 3280 610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3460 620 0 0 {name=Cwire_xn m=1 value=2f footprint=1206 device="estimated wire load"}
+N 3460 590 3460 570 {lab=xn}
+C {devices/lab_pin.sym} 3460 570 3 0 {name=l115 sig_type=std_logic lab=xn}
+N 3460 650 3460 670 {lab=vss}
+C {devices/lab_pin.sym} 3460 670 1 0 {name=l116 sig_type=std_logic lab=vss}
+T {estimated wire load} 3480 610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3660 620 0 0 {name=Cwire_tail m=1 value=2f footprint=1206 device="estimated wire load"}
+N 3660 590 3660 570 {lab=tail}
+C {devices/lab_pin.sym} 3660 570 3 0 {name=l117 sig_type=std_logic lab=tail}
+N 3660 650 3660 670 {lab=vss}
+C {devices/lab_pin.sym} 3660 670 1 0 {name=l118 sig_type=std_logic lab=vss}
+T {estimated wire load} 3680 610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3860 620 0 0 {name=Cwire_clkd m=1 value=5f footprint=1206 device="estimated wire load"}
+N 3860 590 3860 570 {lab=clkd}
+C {devices/lab_pin.sym} 3860 570 3 0 {name=l119 sig_type=std_logic lab=clkd}
+N 3860 650 3860 670 {lab=vss}
+C {devices/lab_pin.sym} 3860 670 1 0 {name=l120 sig_type=std_logic lab=vss}
+T {estimated wire load} 3880 610 0 0 0.2 0.2 {}

@@ -117,6 +117,7 @@ N -20 250 -40 250 {lab=sel1}
 C {devices/lab_pin.sym} -40 250 0 0 {name=l15 sig_type=std_logic lab=sel1}
 N 20 250 50 250 {lab=vss}
 C {devices/lab_pin.sym} 50 250 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {inverter pull-down, minimum} 110 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -100 0 0 {name=MINJ2
 L=1
 W=4
@@ -139,6 +140,7 @@ N 1480 -100 1460 -100 {lab=vinj}
 C {devices/lab_pin.sym} 1460 -100 0 0 {name=l19 sig_type=std_logic lab=vinj}
 N 1520 -100 1550 -100 {lab=vss}
 C {devices/lab_pin.sym} 1550 -100 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {as bolometer 1} 1610 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -280 0 0 {name=MSEL2
 L=0.5
 W=2
@@ -161,6 +163,7 @@ N 1480 -280 1460 -280 {lab=selb2}
 C {devices/lab_pin.sym} 1460 -280 0 0 {name=l23 sig_type=std_logic lab=selb2}
 N 1520 -280 1550 -280 {lab=vdd}
 C {devices/lab_pin.sym} 1550 -280 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {as bolometer 1} 1610 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 100 0 0 {name=MSI2P
 L=0.5
 W=2
@@ -183,6 +186,7 @@ N 1480 100 1460 100 {lab=sel2}
 C {devices/lab_pin.sym} 1460 100 0 0 {name=l27 sig_type=std_logic lab=sel2}
 N 1520 100 1550 100 {lab=vdd}
 C {devices/lab_pin.sym} 1550 100 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {as bolometer 1} 1610 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 250 0 0 {name=MSI2N
 L=0.5
 W=1
@@ -205,6 +209,7 @@ N 1480 250 1460 250 {lab=sel2}
 C {devices/lab_pin.sym} 1460 250 0 0 {name=l31 sig_type=std_logic lab=sel2}
 N 1520 250 1550 250 {lab=vss}
 C {devices/lab_pin.sym} 1550 250 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {as bolometer 1} 1610 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -100 0 0 {name=MINJ3
 L=1
 W=4
@@ -227,6 +232,7 @@ N 1780 -100 1760 -100 {lab=vinj}
 C {devices/lab_pin.sym} 1760 -100 0 0 {name=l35 sig_type=std_logic lab=vinj}
 N 1820 -100 1850 -100 {lab=vss}
 C {devices/lab_pin.sym} 1850 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {as bolometer 1} 1910 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -280 0 0 {name=MSEL3
 L=0.5
 W=2
@@ -249,6 +255,7 @@ N 1780 -280 1760 -280 {lab=selb3}
 C {devices/lab_pin.sym} 1760 -280 0 0 {name=l39 sig_type=std_logic lab=selb3}
 N 1820 -280 1850 -280 {lab=vdd}
 C {devices/lab_pin.sym} 1850 -280 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {as bolometer 1} 1910 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 100 0 0 {name=MSI3P
 L=0.5
 W=2
@@ -271,6 +278,7 @@ N 1780 100 1760 100 {lab=sel3}
 C {devices/lab_pin.sym} 1760 100 0 0 {name=l43 sig_type=std_logic lab=sel3}
 N 1820 100 1850 100 {lab=vdd}
 C {devices/lab_pin.sym} 1850 100 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {as bolometer 1} 1910 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 250 0 0 {name=MSI3N
 L=0.5
 W=1
@@ -293,6 +301,7 @@ N 1780 250 1760 250 {lab=sel3}
 C {devices/lab_pin.sym} 1760 250 0 0 {name=l47 sig_type=std_logic lab=sel3}
 N 1820 250 1850 250 {lab=vss}
 C {devices/lab_pin.sym} 1850 250 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {as bolometer 1} 1910 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -100 0 0 {name=MINJ4
 L=1
 W=4
@@ -315,6 +324,7 @@ N 2080 -100 2060 -100 {lab=vinj}
 C {devices/lab_pin.sym} 2060 -100 0 0 {name=l51 sig_type=std_logic lab=vinj}
 N 2120 -100 2150 -100 {lab=vss}
 C {devices/lab_pin.sym} 2150 -100 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {as bolometer 1} 2210 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -280 0 0 {name=MSEL4
 L=0.5
 W=2
@@ -337,6 +347,7 @@ N 2080 -280 2060 -280 {lab=selb4}
 C {devices/lab_pin.sym} 2060 -280 0 0 {name=l55 sig_type=std_logic lab=selb4}
 N 2120 -280 2150 -280 {lab=vdd}
 C {devices/lab_pin.sym} 2150 -280 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {as bolometer 1} 2210 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 100 0 0 {name=MSI4P
 L=0.5
 W=2
@@ -359,6 +370,7 @@ N 2080 100 2060 100 {lab=sel4}
 C {devices/lab_pin.sym} 2060 100 0 0 {name=l59 sig_type=std_logic lab=sel4}
 N 2120 100 2150 100 {lab=vdd}
 C {devices/lab_pin.sym} 2150 100 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {as bolometer 1} 2210 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 250 0 0 {name=MSI4N
 L=0.5
 W=1
@@ -381,6 +393,7 @@ N 2080 250 2060 250 {lab=sel4}
 C {devices/lab_pin.sym} 2060 250 0 0 {name=l63 sig_type=std_logic lab=sel4}
 N 2120 250 2150 250 {lab=vss}
 C {devices/lab_pin.sym} 2150 250 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {as bolometer 1} 2210 230 0 0 0.25 0.25 {}
 T {cascoded PMOS mirror, stacks of four} 0 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=MMI1
 L=20
@@ -960,12 +973,13 @@ N 1080 1700 1060 1700 {lab=supp}
 C {devices/lab_pin.sym} 1060 1700 0 0 {name=l143 sig_type=std_logic lab=supp}
 N 1120 1700 1150 1700 {lab=vss}
 C {devices/lab_pin.sym} 1150 1700 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {inverter pull-down, minimum} 1210 1680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1900 0 0 {name=CSUPP model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 N 1100 1870 1100 1850 {lab=nhold}
 C {devices/lab_pin.sym} 1100 1850 0 1 {name=l145 sig_type=std_logic lab=nhold}
 N 1100 1930 1100 1950 {lab=vss}
 C {devices/lab_pin.sym} 1100 1950 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {C_SUPP 22.4x22.4 um, about 1 pF, 2 pA of leakage moves 2 mV in 1 ms} 1210 1880 0 0 0.25 0.25 {}
+T {C_SUPP 22.4x22.4 um, 1 pF, with the triode gates 1 pA moves it 1.5 mV in 2 ms} 1210 1880 0 0 0.25 0.25 {}
 T {integration capacitor and reset} 2200 1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1200 0 0 {name=CINT model=cap_mim_m3_1 W=40.6 L=40.6 MF=1 spiceprefix=X}
 N 2200 1170 2200 1150 {lab=nint}
@@ -1121,6 +1135,7 @@ N 2180 2200 2160 2200 {lab=sel1}
 C {devices/lab_pin.sym} 2160 2200 0 0 {name=l169 sig_type=std_logic lab=sel1}
 N 2220 2200 2250 2200 {lab=vss}
 C {devices/lab_pin.sym} 2250 2200 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {NOR pull-down} 2310 2180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 2200 0 0 {name=MNR2N
 L=0.5
 W=1
@@ -1143,6 +1158,7 @@ N 2480 2200 2460 2200 {lab=sel2}
 C {devices/lab_pin.sym} 2460 2200 0 0 {name=l173 sig_type=std_logic lab=sel2}
 N 2520 2200 2550 2200 {lab=vss}
 C {devices/lab_pin.sym} 2550 2200 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {NOR pull-down} 2610 2180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2200 0 0 {name=MNR3N
 L=0.5
 W=1
@@ -1165,6 +1181,7 @@ N 2780 2200 2760 2200 {lab=sel3}
 C {devices/lab_pin.sym} 2760 2200 0 0 {name=l177 sig_type=std_logic lab=sel3}
 N 2820 2200 2850 2200 {lab=vss}
 C {devices/lab_pin.sym} 2850 2200 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {NOR pull-down} 2910 2180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 2200 0 0 {name=MNR4N
 L=0.5
 W=1
@@ -1187,6 +1204,7 @@ N 3080 2200 3060 2200 {lab=sel4}
 C {devices/lab_pin.sym} 3060 2200 0 0 {name=l181 sig_type=std_logic lab=sel4}
 N 3120 2200 3150 2200 {lab=vss}
 C {devices/lab_pin.sym} 3150 2200 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {NOR pull-down} 3210 2180 0 0 0.25 0.25 {}
 T {source follower and row select} 3300 1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 1200 0 0 {name=MFOL
 L=1
@@ -1256,6 +1274,7 @@ N 3280 1550 3260 1550 {lab=rselb}
 C {devices/lab_pin.sym} 3260 1550 0 0 {name=l193 sig_type=std_logic lab=rselb}
 N 3320 1550 3350 1550 {lab=vdd}
 C {devices/lab_pin.sym} 3350 1550 0 1 {name=l194 sig_type=std_logic lab=vdd}
+T {PMOS half at twice the width, for the top of the column span} 3410 1530 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 1750 0 0 {name=MRIP
 L=0.5
 W=2
@@ -1301,3 +1320,4 @@ N 3280 1900 3260 1900 {lab=rsel}
 C {devices/lab_pin.sym} 3260 1900 0 0 {name=l201 sig_type=std_logic lab=rsel}
 N 3320 1900 3350 1900 {lab=vss}
 C {devices/lab_pin.sym} 3350 1900 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {inverter pull-down, minimum} 3410 1880 0 0 0.25 0.25 {}

@@ -34,8 +34,18 @@ def errors_pct(levels, cint):
     return values
 
 
+def load_drift(path):
+    """Read the drift row: bias in nA, code, frame step in V."""
+    with open(path, encoding="ascii") as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 3:
+        raise ValueError(f"{path}: expected one row of bias, code and step")
+    bias, code, step = rows[0]
+    return {"bias_na": float(bias), "code": int(code), "step_v": float(step)}
+
+
 def main(folder):
-    """Print each level and the worst residual of the run."""
+    """Print each level, the worst residual of the run and the residual after a common drift."""
     print(f"residual: reading {folder}")
     levels = load_levels(os.path.join(folder, "residual_levels.txt"))
     cint = load_scalar(os.path.join(folder, "residual_cint.txt"))
@@ -43,6 +53,11 @@ def main(folder):
     for level, value in zip(levels, values):
         print(f"bias {level['bias_na']:.2f} nA, code {level['code']}, residual {value:+.3f} %")
     print(f"error_pct = {abs(worst(values)):.4f}")
+
+    drift = load_drift(os.path.join(folder, "residual_drift.txt"))
+    drift_value, = errors_pct([drift], cint)
+    print(f"after a common 2.5 % drift: bias {drift['bias_na']:.2f} nA, residual {drift_value:+.3f} %")
+    print(f"drift_pct = {abs(drift_value):.4f}")
 
 
 if __name__ == "__main__":

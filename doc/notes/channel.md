@@ -1,0 +1,25 @@
+# Channel design notes
+
+## Sink leg could not reach its range with a light triode
+
+The first sink leg used three triode devices of W=0.42 L=20 in series. At tt it reached only 230 nA at the top
+of the VSupp span, short of the 275 nA that the sink must give at code 1023. The triode drop was about 0.15 V,
+so the sink's current hardly depended on its triode. A fixed parallel triode device at vdd, which linearises the
+trim, needed over 60 series devices of L=20 um before the range opened far enough.
+
+The leg now has twelve series triode devices. Their drop is about 0.74 V at 200 nA, and the range at tt is 66 to
+295 nA over the span. The steepest trim slope is about 140 nA/V at the bottom of the span and about 120 nA/V where
+the sink gives 140 nA, so one code step there is about 0.26 nA.
+
+## Column load cannot hang from the sink bias line
+
+With the reference leg degenerated like the sinks, vbn sits about 2.1 V above ground. A column load mirrored from
+vbn would need a source degeneration of its own and could not keep its saturation voltage under 0.15 V, so the
+column line could not reach 0.6 V. The column reference therefore has a third PMOS mirror output into an
+undegenerated NMOS diode, which biases the 1 uA load alone.
+
+## Control variables of a bench lost across analyses
+
+The first residual bench kept its trial code in a vector made with `let`. Each `tran` opens a new plot, and a vector
+of the previous plot is not visible from the new one, so the search read an empty code after its first trial. The
+bench now keeps the code, the trial and the bias in control variables made with `set`, which belong to no plot.
