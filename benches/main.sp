@@ -8,15 +8,15 @@ vlogic vdig 0 {vdig}
 * strobes, signal currents and run length
 .include $ROOT/build/bench/main_sources.sp
 
-* bolometers and their bias spread (140, 180, 220 and 260 nA near 2 V)
+* bolometers and their bias spread (about 140, 180, 220 and 260 nA near 2.1 V)
 rbol1 bol1 0 10meg
 rbol2 bol2 0 10meg
 rbol3 bol3 0 10meg
 rbol4 bol4 0 10meg
-ioff1 bol1 0 -60n
-ioff2 bol2 0 -20n
-ioff3 bol3 0 20n
-ioff4 bol4 0 60n
+ioff1 bol1 0 -70n
+ioff2 bol2 0 -30n
+ioff3 bol3 0 10n
+ioff4 bol4 0 50n
 rblind blind 0 10meg
 
 * ammeters between the unit and its bolometers
