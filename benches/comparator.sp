@@ -4,7 +4,7 @@ column comparator bench
 .include $ROOT/benches/lib/levels.sp
 .param vdd=5 vdig=1.8 strobe_high=5
 .param col_base=1.5
-* A millivolt decision is lost in the default tolerance, which scales with the 5 V nodes.
+* A millivolt decision can be lost in the default tolerance, which scales with the 5 V nodes.
 .option reltol=1e-5
 
 vsupply vdd 0 {vdd}

@@ -17,13 +17,13 @@ C {devices/ipin.sym} 200 -1190 0 0 {name=p6 lab=az}
 C {devices/ipin.sym} 200 -1160 0 0 {name=p7 lab=clk}
 C {devices/opin.sym} 400 -1250 0 0 {name=p8 lab=dec}
 T {CDS front end} 0 -1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -980 0 0 {name=Ccds_p model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -980 0 0 {name=Ccds_p model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 N 60 -1010 60 -1030 {lab=ninp}
 C {devices/lab_pin.sym} 60 -1030 3 0 {name=l1 sig_type=std_logic lab=ninp}
 N 60 -950 60 -930 {lab=col}
 C {devices/lab_pin.sym} 60 -930 1 0 {name=l2 sig_type=std_logic lab=col}
-T {22 x 22 um (0.98 pF). The pair loads ninp with about 70 fF, so 93% of a col step reaches the gate.} 100 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -800 0 0 {name=Ccds_n model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {19 x 19 um (0.73 pF). The pair and wiring load ninp with about 85 fF, so 90% of a col step reaches the gate. A larger capacitor would slow the col line in reset, where it adds its full value.} 100 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -800 0 0 {name=Ccds_n model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 N 60 -830 60 -850 {lab=ninn}
 C {devices/lab_pin.sym} 60 -850 3 0 {name=l3 sig_type=std_logic lab=ninn}
 N 60 -770 60 -750 {lab=col}
@@ -51,7 +51,7 @@ N 40 -620 20 -620 {lab=az}
 C {devices/lab_pin.sym} 20 -620 0 0 {name=l7 sig_type=std_logic lab=az}
 N 80 -620 100 -620 {lab=vss}
 C {devices/lab_pin.sym} 100 -620 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {smallest switch: about 1 fC of channel charge, 1 mV on ninp} 170 -660 0 0 0.2 0.2 {}
+T {smallest switch: about 1.5 fC of channel charge, 1.4 mV on ninp} 170 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 -440 0 0 {name=Mswitch_n
 W=0.42
 L=0.5
@@ -121,7 +121,7 @@ N 1640 -840 1620 -840 {lab=clk}
 C {devices/lab_pin.sym} 1620 -840 0 0 {name=l19 sig_type=std_logic lab=clk}
 N 1680 -840 1700 -840 {lab=vss}
 C {devices/lab_pin.sym} 1700 -840 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {clkb falls in about 5 ns, close to the az edge} 1770 -880 0 0 0.2 0.2 {}
+T {clkb falls in about 3 ns} 1770 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -660 0 0 {name=Mclock_p2
 W=0.42
 L=4
@@ -144,7 +144,7 @@ N 1640 -660 1620 -660 {lab=clkb}
 C {devices/lab_pin.sym} 1620 -660 0 0 {name=l23 sig_type=std_logic lab=clkb}
 N 1680 -660 1700 -660 {lab=vdd}
 C {devices/lab_pin.sym} 1700 -660 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {weak pull-up, strong pull-down: clkd rises only once clkb} 1770 -700 0 0 0.2 0.2 {}
+T {weak pull-up, strong pull-down: clkd rises only once clkb is} 1770 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -520 0 0 {name=Mclock_n2
 W=2
 L=0.5
@@ -167,7 +167,7 @@ N 1640 -520 1620 -520 {lab=clkb}
 C {devices/lab_pin.sym} 1620 -520 0 0 {name=l27 sig_type=std_logic lab=clkb}
 N 1680 -520 1700 -520 {lab=vss}
 C {devices/lab_pin.sym} 1700 -520 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {is below about 1.5 V, when Mswitch_n is off} 1770 -560 0 0 0.2 0.2 {}
+T {below 1 V, well after Mswitch_n has opened} 1770 -560 0 0 0.2 0.2 {}
 T {StrongARM latch} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -180 0 0 {name=Mreset_outp
 W=0.42
@@ -214,7 +214,7 @@ N 40 -20 20 -20 {lab=clkd}
 C {devices/lab_pin.sym} 20 -20 0 0 {name=l35 sig_type=std_logic lab=clkd}
 N 80 -20 100 -20 {lab=vdd}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {} 170 -60 0 0 0.2 0.2 {}
+T {matched to Mreset_outp} 170 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 140 0 0 {name=Mequalize
 W=0.42
 L=0.5
@@ -262,7 +262,7 @@ N 1640 -180 1620 -180 {lab=outn}
 C {devices/lab_pin.sym} 1620 -180 0 0 {name=l43 sig_type=std_logic lab=outn}
 N 1680 -180 1700 -180 {lab=vdd}
 C {devices/lab_pin.sym} 1700 -180 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {2 x 4 um: 6 mV of pair mismatch, about 0.15 mV at col} 1770 -220 0 0 0.2 0.2 {}
+T {2 x 4 um: 6 mV of pair mismatch, about 0.3 mV at col} 1770 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -20 0 0 {name=Mlatch_pn
 W=2
 L=4
@@ -285,7 +285,7 @@ N 1640 -20 1620 -20 {lab=outp}
 C {devices/lab_pin.sym} 1620 -20 0 0 {name=l47 sig_type=std_logic lab=outp}
 N 1680 -20 1700 -20 {lab=vdd}
 C {devices/lab_pin.sym} 1700 -20 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {} 1770 -60 0 0 0.2 0.2 {}
+T {matched to Mlatch_pp} 1770 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 140 0 0 {name=Mlatch_np
 W=2
 L=2
@@ -308,7 +308,7 @@ N 1640 140 1620 140 {lab=outn}
 C {devices/lab_pin.sym} 1620 140 0 0 {name=l51 sig_type=std_logic lab=outn}
 N 1680 140 1700 140 {lab=vss}
 C {devices/lab_pin.sym} 1700 140 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {2 x 2 um: 5.8 mV of pair mismatch, about 0.06 mV at col} 1770 100 0 0 0.2 0.2 {}
+T {2 x 2 um: 5.8 mV of pair mismatch, about 0.2 mV at col} 1770 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 300 0 0 {name=Mlatch_nn
 W=2
 L=2
@@ -331,7 +331,7 @@ N 1640 300 1620 300 {lab=outp}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l55 sig_type=std_logic lab=outp}
 N 1680 300 1700 300 {lab=vss}
 C {devices/lab_pin.sym} 1700 300 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {} 1770 260 0 0 0.2 0.2 {}
+T {matched to Mlatch_np} 1770 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 500 0 0 {name=Minput_p
 W=12
 L=10
@@ -354,7 +354,7 @@ N 40 500 20 500 {lab=ninp}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l59 sig_type=std_logic lab=ninp}
 N 80 500 100 500 {lab=vss}
 C {devices/lab_pin.sym} 100 500 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {12 x 10 um: the kit's 8.2 mV um gives 1.06 mV sigma for the pair} 170 460 0 0 0.2 0.2 {}
+T {12 x 10 um: the kit's 8.2 mV um gives 1.06 mV sigma for the pair, 1.24 mV at col} 170 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 660 0 0 {name=Minput_n
 W=12
 L=10
@@ -377,7 +377,7 @@ N 40 660 20 660 {lab=ninn}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l63 sig_type=std_logic lab=ninn}
 N 80 660 100 660 {lab=vss}
 C {devices/lab_pin.sym} 100 660 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {} 170 620 0 0 0.2 0.2 {}
+T {matched to Minput_p} 170 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 500 0 0 {name=Mtail
 W=0.42
 L=5
@@ -400,7 +400,7 @@ N 1640 500 1620 500 {lab=clkd}
 C {devices/lab_pin.sym} 1620 500 0 0 {name=l67 sig_type=std_logic lab=clkd}
 N 1680 500 1700 500 {lab=vss}
 C {devices/lab_pin.sym} 1700 500 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {weak tail: a few uA keep the pair near weak inversion, so its gain of about 30 hides the latch mismatch} 1770 460 0 0 0.2 0.2 {}
+T {weak tail: about 3 uA keep the pair near weak inversion, so its gain of 20 to 30 hides the latch mismatch} 1770 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 660 0 0 {name=Mtail_precharge
 W=0.42
 L=0.5
@@ -425,7 +425,7 @@ N 1680 660 1700 660 {lab=vdd}
 C {devices/lab_pin.sym} 1700 660 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {holds the tail at vdd in reset, so the pair's gate charge is the same when az falls and when clk rises} 1770 620 0 0 0.2 0.2 {}
 T {SR latch on vdig} 3200 -1090 0 0 0.2 0.2 {}
-T {NAND latch driven by outp and outn. Its input threshold is below 1 V, so the common fall of both outputs does not set it.} 3200 -1060 0 0 0.2 0.2 {}
+T {NAND latch driven by outp and outn. Its input threshold is near 1 V, so the common fall of both outputs does not set it.} 3200 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3260 -960 0 0 {name=Mset_p1
 W=0.84
 L=0.5
@@ -471,7 +471,7 @@ N 3240 -800 3220 -800 {lab=decb}
 C {devices/lab_pin.sym} 3220 -800 0 0 {name=l79 sig_type=std_logic lab=decb}
 N 3280 -800 3300 -800 {lab=vdig}
 C {devices/lab_pin.sym} 3300 -800 0 1 {name=l80 sig_type=std_logic lab=vdig}
-T {} 3370 -840 0 0 0.2 0.2 {}
+T {same size as Mset_p1, so both NAND gates are alike} 3370 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 -640 0 0 {name=Mset_n1
 W=0.84
 L=0.5
@@ -517,7 +517,7 @@ N 3240 -480 3220 -480 {lab=decb}
 C {devices/lab_pin.sym} 3220 -480 0 0 {name=l87 sig_type=std_logic lab=decb}
 N 3280 -480 3300 -480 {lab=vss}
 C {devices/lab_pin.sym} 3300 -480 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {} 3370 -520 0 0 0.2 0.2 {}
+T {same size as Mset_n1} 3370 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3260 -300 0 0 {name=Mclear_p1
 W=0.84
 L=0.5
@@ -540,7 +540,7 @@ N 3240 -300 3220 -300 {lab=outn}
 C {devices/lab_pin.sym} 3220 -300 0 0 {name=l91 sig_type=std_logic lab=outn}
 N 3280 -300 3300 -300 {lab=vdig}
 C {devices/lab_pin.sym} 3300 -300 0 1 {name=l92 sig_type=std_logic lab=vdig}
-T {} 3370 -340 0 0 0.2 0.2 {}
+T {matched to Mset_p1, so outp and outn see the same load} 3370 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3260 -140 0 0 {name=Mclear_p2
 W=0.84
 L=0.5
@@ -563,7 +563,7 @@ N 3240 -140 3220 -140 {lab=dec}
 C {devices/lab_pin.sym} 3220 -140 0 0 {name=l95 sig_type=std_logic lab=dec}
 N 3280 -140 3300 -140 {lab=vdig}
 C {devices/lab_pin.sym} 3300 -140 0 1 {name=l96 sig_type=std_logic lab=vdig}
-T {} 3370 -180 0 0 0.2 0.2 {}
+T {matched to Mset_p2} 3370 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 20 0 0 {name=Mclear_n1
 W=0.84
 L=0.5
@@ -586,7 +586,7 @@ N 3240 20 3220 20 {lab=outn}
 C {devices/lab_pin.sym} 3220 20 0 0 {name=l99 sig_type=std_logic lab=outn}
 N 3280 20 3300 20 {lab=vss}
 C {devices/lab_pin.sym} 3300 20 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {} 3370 -20 0 0 0.2 0.2 {}
+T {matched to Mset_n1} 3370 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3260 180 0 0 {name=Mclear_n2
 W=0.84
 L=0.5
@@ -609,7 +609,7 @@ N 3240 180 3220 180 {lab=dec}
 C {devices/lab_pin.sym} 3220 180 0 0 {name=l103 sig_type=std_logic lab=dec}
 N 3280 180 3300 180 {lab=vss}
 C {devices/lab_pin.sym} 3300 180 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {} 3370 140 0 0 0.2 0.2 {}
+T {matched to Mset_n2} 3370 140 0 0 0.2 0.2 {}
 T {estimated wire loads, matched on each pair of nets} 3200 360 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3260 460 0 0 {name=Cwire_ninp m=1 value=5f footprint=1206 device="estimated wire load"}
 N 3260 430 3260 410 {lab=ninp}
