@@ -6,6 +6,8 @@ import sys
 
 import numpy
 
+from records import read_pairs
+
 WINDOW = 1e-3
 BOLTZMANN = 1.380649e-23
 LOWEST_HZ = 1.0
@@ -15,20 +17,9 @@ SAMPLED_KEYS = ("hold_cap_f", "cint_f", "trim_slope_a_per_v", "current_gain")
 
 
 def read_spectrum(path):
-    rows = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected frequency and density, got {line.strip()!r}")
-            rows.append([float(word) for word in words])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} rows, a spectrum needs more")
-    spectrum = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(spectrum)):
-        raise ValueError(f"{path}: a value is not a number")
+    spectrum = read_pairs(path, "frequency and density")
+    if len(spectrum) < 2:
+        raise ValueError(f"{path}: {len(spectrum)} rows, a spectrum needs more")
     frequencies, density = spectrum[:, 0], spectrum[:, 1]
     if numpy.any(numpy.diff(frequencies) <= 0):
         raise ValueError(f"{path}: frequencies do not rise")

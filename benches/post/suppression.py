@@ -5,26 +5,17 @@ import sys
 
 import numpy
 
+from records import read_pairs
+
 CODES = 1024
 CODE_VOLTS = 2.2 / 1023
 SLOPE_CODES = 8
 
 
 def read_sweep(path):
-    rows = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected VSupp and sink current, got {line.strip()!r}")
-            rows.append([float(word) for word in words])
-    if len(rows) != CODES:
-        raise ValueError(f"{path}: {len(rows)} rows, expected one for each of {CODES} codes")
-    sweep = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(sweep)):
-        raise ValueError(f"{path}: a value is not a number")
+    sweep = read_pairs(path, "VSupp and sink current")
+    if len(sweep) != CODES:
+        raise ValueError(f"{path}: {len(sweep)} rows, expected one for each of {CODES} codes")
     steps = numpy.diff(sweep[:, 0])
     if numpy.any(numpy.abs(steps - CODE_VOLTS) > 1e-3 * CODE_VOLTS):
         raise ValueError(f"{path}: the VSupp steps are not one code each")

@@ -5,25 +5,16 @@ import sys
 
 import numpy
 
+from records import read_pairs
+
 WINDOW_SECONDS = 1e-3
 MINIMUM_POINTS = 101
 
 
 def read_waveform(path):
-    rows = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected time and column voltage, got {line.strip()!r}")
-            rows.append([float(word) for word in words])
-    if len(rows) < MINIMUM_POINTS:
-        raise ValueError(f"{path}: {len(rows)} points, expected at least {MINIMUM_POINTS}")
-    wave = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(wave)):
-        raise ValueError(f"{path}: a value is not a number")
+    wave = read_pairs(path, "time and column voltage")
+    if len(wave) < MINIMUM_POINTS:
+        raise ValueError(f"{path}: {len(wave)} points, expected at least {MINIMUM_POINTS}")
     steps = numpy.diff(wave[:, 0])
     if numpy.any(steps <= 0) or numpy.ptp(steps) > 1e-3 * numpy.mean(steps):
         raise ValueError(f"{path}: time is not evenly spaced and rising")
