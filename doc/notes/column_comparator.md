@@ -83,4 +83,4 @@ These came up while the cell was designed, and each was fixed as described.
 
 ## Not run
 
-The comparator has not been simulated in the whole channel, where col is driven by the follower and the reset timing of the calibration step applies. It has no layout, so no figure here is from an extracted netlist. Mismatch samples were run at tt only, and the crossings of supply and temperature outside the three corners were not run. The bench drives az and clk at 5 V at every corner, so at ff_hot (5.5 V) they stay 0.5 V below vdd. Only the inverter gates of the clock buffer and the gate of Mswitch_p see them.
+This page's figures come from the block bench alone. In the whole channel, with col driven by the follower and the calibration step's reset timing, the comparator runs in the main bench, whose results are in the README. The comparator has no layout, so no figure here is from an extracted netlist. Mismatch samples were run at tt only, and the crossings of supply and temperature outside the three corners were not run. The bench drives az and clk at 5 V at every corner, so at ff_hot (5.5 V) they stay 0.5 V below vdd. Only the inverter gates of the clock buffer and the gate of Mswitch_p see them.
