@@ -92,6 +92,7 @@ the row or printed figure that shows it.
        gate. In the search the sink already conducts at sampling, so the code does not include that shift.
      - serious
      - The sample strobe ends 3 us before reset ends, with the integration node at vrst and the mirror and
-       sink settled, in the search and in frames alike.
+       sink settled, in the search and in frames alike. An idle switch in the unit also holds the integration
+       node at vrst while no bolometer is selected, so the sink never collapses between frames.
      - The main bench, which puts a 3 ms idle with no bolometer selected before each measured frame. Rows
        main_residual_typical and main_residual.

@@ -1,21 +1,13 @@
 """Hold bench post script."""
 
-import os
-import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import CASES, ROOT
-
-SCRIPT = os.path.join(ROOT, "benches", "post", "hold.py")
+from conftest import run_post
 
 
 def run_case(tmp_path, case):
-    shutil.copy(os.path.join(CASES, case), tmp_path / "hold_changes.txt")
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    return run_post("hold.py", tmp_path, {case: "hold_changes.txt"})
 
 
 def figures_of(text):
@@ -55,6 +47,5 @@ def test_garbled_change_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     print("hold post: an empty run folder")
-    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result = run_post("hold.py", tmp_path)
     assert result.returncode != 0

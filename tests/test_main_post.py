@@ -1,15 +1,13 @@
 """Main bench post script."""
 
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 import main
 import schedule as plan
-from conftest import CASES, ROOT
+from conftest import CASES, run_post
 
 CINT = 3.3e-12
 BIAS = [140e-9, 180e-9, 220e-9, 260e-9]
@@ -94,7 +92,6 @@ def test_garbled_capacitance_fails():
 
 def test_missing_run_folder_exits_non_zero(tmp_path):
     print("main post: a run folder with nothing in it")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "main.py"), str(tmp_path)],
-                            capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result = run_post("main.py", tmp_path)
     assert result.returncode != 0
     assert "residual_pct" not in result.stdout

@@ -1,27 +1,18 @@
 """Noise bench post script."""
 
 import os
-import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import CASES, ROOT
-
-SCRIPT = os.path.join(ROOT, "benches", "post", "noise.py")
+from conftest import run_post
 
 
 def run_case(folder, spectrum, sampled, celsius="27"):
-    if spectrum:
-        shutil.copy(os.path.join(CASES, spectrum), folder / "noise_spectrum.txt")
-    if sampled:
-        shutil.copy(os.path.join(CASES, sampled), folder / "noise_sampled.txt")
+    cases = {case: name for case, name in ((spectrum, "noise_spectrum.txt"), (sampled, "noise_sampled.txt")) if case}
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
-    environment["SIGNOFF_DIR"] = str(folder)
     if celsius is not None:
         environment["SIGNOFF_TEMP"] = celsius
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+    return run_post("noise.py", folder, cases, environment)
 
 
 def figures_of(result):

@@ -2,20 +2,15 @@
 
 import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
 import residual
-from conftest import CASES, ROOT
-
-SCRIPT = os.path.join(ROOT, "benches", "post", "residual.py")
+from conftest import CASES, run_post
 
 
 def run_in(folder):
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    return run_post("residual.py", folder)
 
 
 def test_known_answer(tmp_path):

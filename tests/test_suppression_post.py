@@ -2,22 +2,18 @@
 
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 import suppression
-from conftest import CASES, ROOT
+from conftest import CASES, run_post
 
-SCRIPT = os.path.join(ROOT, "benches", "post", "suppression.py")
 STEP = 2.2 / 1023
 
 
 def run_in(folder):
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    return run_post("suppression.py", folder)
 
 
 def figures_of(text):

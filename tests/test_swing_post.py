@@ -1,23 +1,17 @@
 """Swing bench post script."""
 
 import os
-import shutil
-import subprocess
-import sys
 
 import pytest
 
 import swing
-from conftest import CASES, ROOT
+from conftest import CASES, run_post
 
-SCRIPT = os.path.join(ROOT, "benches", "post", "swing.py")
 POINTS = 101
 
 
 def run_case(tmp_path, case):
-    shutil.copy(os.path.join(CASES, case), tmp_path / "swing_col.txt")
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    return run_post("swing.py", tmp_path, {case: "swing_col.txt"})
 
 
 def figures_of(text):
@@ -73,6 +67,5 @@ def test_half_window_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     print("swing post: an empty run folder")
-    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result = run_post("swing.py", tmp_path)
     assert result.returncode != 0
