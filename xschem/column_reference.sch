@@ -673,7 +673,7 @@ C {devices/capa.sym} 3750 -900 0 0 {name=C1
 m=1
 value=10f
 footprint=1206
-device="ceramic capacitor"}
+device="estimated wire load"}
 C {devices/lab_pin.sym} 3750 -930 0 0 {name=l102 sig_type=std_logic lab=nblind_diode}
 C {devices/lab_pin.sym} 3750 -870 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {estimated wire load} 3770 -910 0 0 0.2 0.2 {}
@@ -681,7 +681,7 @@ C {devices/capa.sym} 4050 -900 0 0 {name=C2
 m=1
 value=10f
 footprint=1206
-device="ceramic capacitor"}
+device="estimated wire load"}
 C {devices/lab_pin.sym} 4050 -930 0 0 {name=l104 sig_type=std_logic lab=nbl}
 C {devices/lab_pin.sym} 4050 -870 0 0 {name=l105 sig_type=std_logic lab=vss}
 T {estimated wire load} 4070 -910 0 0 0.2 0.2 {}
@@ -689,7 +689,7 @@ C {devices/capa.sym} 4350 -900 0 0 {name=C3
 m=1
 value=20f
 footprint=1206
-device="ceramic capacitor"}
+device="estimated wire load"}
 C {devices/lab_pin.sym} 4350 -930 0 0 {name=l106 sig_type=std_logic lab=blind}
 C {devices/lab_pin.sym} 4350 -870 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {estimated wire load} 4370 -910 0 0 0.2 0.2 {}
