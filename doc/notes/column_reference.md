@@ -37,7 +37,7 @@ These figures come from plain ngspice operating points of the schematic netlist 
 
 The load current rises by 1.9% from 0.6 V to 2.9 V on the column line at tt. The cell draws 0.63 uA from vdd besides the column load.
 
-With the readout unit's schematic in the same run (bol1 selected, reset closed at vrst, sample switch closed at VSupp = vsref), the net current into the integration node stayed between 1.83% and 2.15% of bias from 4.5 to 5.5 V and from -20 to 70 C at tt. The unit's mirror ratio, about 1.02 when this was run (1.025 now), accounts for the 2%.
+With the readout unit's schematic in the same run (bol1 selected, reset closed at vrst, sample switch closed at VSupp = vsref), the net current into the integration node stayed between 1.83% and 2.15% of bias from 4.5 to 5.5 V and from -20 to 70 C at tt. The unit's mirror ratio, about 1.02 when this was run (1.032 now), accounts for the 2%.
 
 In the reference leg the upper mirror device runs with Vds of 0.23 V against a saturation voltage of 0.23 V at ff_hot (0.28 V against 0.20 V at tt). The unit's sink has the same devices at the same levels, so the copy stays exact, but that margin is set by vnc.
 

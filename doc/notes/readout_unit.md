@@ -25,7 +25,7 @@ Benches probe the inner nets nint, nhold, ndiode (mirror gate) and nsrc (top of 
 | injection | W=4 L=1 | fixed for the channel, the column reference replicates it |
 | select switch | PMOS W=2 L=0.5 | gate at 0 V and source near 3 V, so it drops under 1 mV and leaves the injection device its headroom |
 | mirror input | 4 x W=6 L=20 in series | 480 um2, 0.43 V of overdrive at 215 nA, gm/I of 4.6 /V, so 12 mV um of threshold mismatch gives 1.06% of ratio at 3 sigma |
-| mirror output | 4 x W=6.15 L=20 in series | ratio 1.025, set with the charge bench at the three corners |
+| mirror output | 4 x W=6.19 L=20 in series | ratio 1.032, set with the main and charge benches at the three corners once the estimated wire loads were in |
 | PMOS cascodes | W=4 L=8 | about 0.2 V saturation voltage, long enough to keep impact ionization out of the output current |
 | sink leg | cascode W=2 L=4, mirror 2 x W=2 L=20, triode 12 x W=0.42 L=20 | fixed for the channel |
 | C_SUPP | MIM 22.4 x 22.4 um | 1.02 pF at tt |
@@ -60,7 +60,7 @@ After the bolometer is selected from idle, the net current is within 2 pA of its
 
 ## Block bench results
 
-Each figure comes from `signoff sim` of the bench at one corner, on the schematics of the unit and the column reference, with a configuration that names the decks and their post scripts. Runs with `--samples 0` are nominal. The charge bench's ten mismatch samples at tt come from the same command without `--samples`.
+Each figure comes from `signoff sim` of the bench at one corner, on the schematics of the unit and the column reference, with a configuration that names the decks and their post scripts. They were made with the mirror ratio at 1.025 and before the estimated wire loads went onto the unit's inner nets. The README gives the figures of the schematic as it is now. Runs with `--samples 0` are nominal. The charge bench's ten mismatch samples at tt come from the same command without `--samples`.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ The ten mismatch samples of the charge bench at tt gave 0.02% to 0.72%. The stee
 
 **Charge injection on the hold node.** A sample gate of NMOS W=1 and PMOS W=2 left nhold 1.5 mV above VSupp after the strobe, 0.15 nA of sink. Fix: W=0.42 on both sides.
 
-**Mirror ratio.** With the ratio at 1.02 the charge came out 1.3% low at tt. Injection loss, the parasitics of nint and the output conductance over the swing take more than the ratio returned. Fix: ratio 1.025.
+**Mirror ratio.** With the ratio at 1.02 the charge came out 1.3% low at tt. Injection loss, the parasitics of nint and the output conductance over the swing take more than the ratio returned. Fix: ratio 1.025. Adding the estimated wire loads to the schematic (20 fF on nint) then left the main bench's charge 1.1% low at tt and 1.8% low at ff_hot, so the ratio is now 1.032.
 
 **First frame measured from the operating point.** The charge bench first gave 2.3% at ff_hot, and the hold bench 0.21%. In both, the first sample moved nhold from the level the operating point left it at, and VBN was still recovering from that step while the frame was measured. Fix: each bench runs a first frame or sample before the measured one. The hold bench still prints step_change_pct, the change after a sample that stepped nhold across the whole span, which holds VBN's recovery.
 
