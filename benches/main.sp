@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vlogic vdig 0 {vdig}
 .include $ROOT/benches/lib/levels.sp
 
-* strobes, signal currents and run length
+* strobes, logic clock, signal currents and run length
 .include $ROOT/build/bench/main_sources.sp
 
 * bolometers and their bias spread (about 140, 180, 220 and 260 nA near 2.1 V)
@@ -29,10 +29,6 @@ vam4 bol4_pin bol4 0
 .include $ROOT/spice/channel.spice
 xchan vdd 0 vdig bol1_pin bol2_pin bol3_pin bol4_pin blind sel1 sel2 sel3 sel4 vinj vpc vnc vsref vsupp supp vrst rst
 + rsel vcm az clk dec col vbn channel
-
-* logic clock of 100 kHz at vdig
-vlclk lclk_src 0 pulse(0 {vdig} 5u 10n 10n 5u 10u)
-rlclk lclk_src lclk 500
 
 * search logic through d_cosim, dec loaded as a logic input
 cdec_est dec 0 10f

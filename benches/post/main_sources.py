@@ -39,7 +39,8 @@ def main(path):
     searches = [window for _, window in schedule.searches]
     lines.append(source("rsel", "rsel", searches + [f.read for f in frames], "{vdd}"))
 
-    # logic strobes at vdig
+    # logic clock and strobes at vdig
+    lines.append(source("lclk", "lclk", schedule.clock, "{vdig}"))
     lines.append(source("start", "start", schedule.starts, "{vdig}"))
     lines.append(source("decide", "decide", [s.decide for s in steps], "{vdig}"))
 
@@ -51,7 +52,7 @@ def main(path):
 
     # logic reset, then the run's length
     lines.append(source("rstn", "rstn", [(plan.SETTLE / 2, schedule.end)], "{vdig}"))
-    lines.append(f".tran 1u {schedule.end:.9g}\n")
+    lines.append(f".tran 5u {schedule.end:.9g}\n")
     with open(path, "w", encoding="ascii") as out:
         out.writelines(lines)
     print(f"main_sources: {len(steps)} steps, {len(frames)} frames, {schedule.end * 1e3:.2f} ms into {path}")

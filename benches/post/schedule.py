@@ -59,6 +59,7 @@ class Schedule:
     """Every strobe of the main bench, as (start, end) intervals in seconds."""
 
     steps: list = field(default_factory=list)
+    clock: list = field(default_factory=list)
     frames: list = field(default_factory=list)
     searches: list = field(default_factory=list)
     starts: list = field(default_factory=list)
@@ -101,6 +102,12 @@ def build():
                 az[1] + 1 * US, clk_start - 1 * US))
         search_end = first_reset + SEARCH_STEPS * STEP
         schedule.searches.append((bolometer, (select_start, search_end)))
+
+        # Clock the logic only while it searches, because idle clock edges cost
+        # simulation steps and the logic has nothing to do then.
+        periods = round((search_end - select_start) / LOGIC_PERIOD) + 1
+        schedule.clock += [(select_start + (number + 0.5) * LOGIC_PERIOD, select_start + (number + 1) * LOGIC_PERIOD)
+                           for number in range(periods)]
         time = grid(search_end + IDLE)
 
         # dark then lit frame, each after an idle gap

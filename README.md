@@ -29,32 +29,34 @@ voltage VSupp, removes each bolometer's own share.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/penbolo.toml` of commit fbc31d9 on the schematic
+Every figure below comes from one `signoff run signoff/penbolo.toml` of commit 98c1b41 on the schematic
 netlists of the three leaf cells, with estimated wire loads and no extracted layout. Worst values over the
 corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low passives); rows
 with samples take ten fixed-seed mismatch samples at tt.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual bias error after the channel's own calibration | at most 0.5 % | 0.112 % | 0.130 % | 0.069 % | main |
-| integrated charge error, 5 nA for 1 ms | at most 3 % | 0.54 % | 0.81 % | 1.18 % | main |
-| output swing at the follower | at least 1.2 V | 1.514 V | 1.390 V | 1.740 V | swing |
-| INL over that swing | at most 1 % | 0.022 % | 0.007 % | 0.007 % | swing |
+| residual bias error after the channel's own calibration | at most 0.5 % | 0.127 % | 0.097 % | 0.054 % | main |
+| integrated charge error, 5 nA for 1 ms | at most 3 % | 0.53 % | 0.93 % | 1.22 % | main |
+| output swing at the follower | at least 1.2 V | 1.554 V | 1.358 V | 1.712 V | swing |
+| INL over that swing | at most 1 % | 0.022 % | 0.007 % | 0.010 % | swing |
 | sink at code 0 | at most 140 nA | 65.9 nA | 61.1 nA | 71.2 nA | suppression |
 | sink at code 1023 | at least 260 nA | 314.6 nA | 300.9 nA | 326.4 nA | suppression |
-| residual at 140, 200 and 260 nA, transistor-level search | at most 0.5 % | 0.134 %, 0.161 % over 10 samples | 0.177 % | 0.081 % | residual |
+| residual at 140, 200 and 260 nA, transistor-level search | at most 0.5 % | 0.117 %, 0.159 % over 10 samples | 0.191 % | 0.067 % | residual |
 | sink change over 2 ms of hold at 70 C | at most 0.2 % | 0.0077 % | 0.0013 % | 0.0016 % | hold |
-| integrated charge error, block bench | at most 3 % | 0.72 % (10 samples) | | | charge |
+| integrated charge error, block bench | at most 3 % | 0.76 % over 10 samples | | | charge |
 | channel power at 5.0 V | at most 30 uW | 11.3 uW | | | power |
-| residual after a common 2.5 % bolometer drift | at most 0.5 % | 0.325 % | 0.020 % | 0.322 % | residual |
-| input-referred noise over 1 ms, an estimate from .noise (stretch) | at most 50 pA rms | 10.4 pA | 9.3 pA | 11.5 pA | noise |
+| residual after a common 2.5 % bolometer drift | at most 0.5 % | 0.202 % | 0.051 % | 0.425 % | residual |
+| input-referred noise over 1 ms, an estimate from .noise (stretch) | at most 50 pA rms | 10.3 pA | 9.2 pA | 11.4 pA | noise |
 
 The main bench calibrates four bolometers of about 140, 180, 220 and 260 nA with the channel's own loop
 (follower, CDS, comparator, search logic in d_cosim and the bench VSupp source through 20 kOhm), then integrates
-a dark and a 5 nA frame of 1 ms for each, each after 3 ms of idle. It took 2 min 41 s at tt on one core. The
-residual row of the specification asks for codes found by a search on the fitted model; until that model exists,
-its bench takes its codes from a floor search on the transistors. The drift row is the project's own. The
-model, logic and flow rows are not built yet and stand in `signoff/pending`, with the other open items.
+a dark and a 5 nA frame of 1 ms for each, each after 3 ms of idle. It takes 1 min 57 s at tt on one core, and
+the whole CI run of that commit took 7 min 25 s on 8 cores (37 CPU-minutes).
+
+The residual row of the specification asks for codes found by a search on the fitted model. Until that model
+exists, its bench takes its codes from a floor search on the transistors. The drift row is the project's own.
+The model, logic and flow rows are not built yet and stand in `signoff/pending`, with the other open items.
 
 ## Using it
 

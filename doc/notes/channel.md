@@ -23,3 +23,12 @@ undegenerated NMOS diode, which biases the 1 uA load alone.
 The first residual bench kept its trial code in a vector made with `let`. Each `tran` opens a new plot, and a vector
 of the previous plot is not visible from the new one, so the search read an empty code after its first trial. The
 bench now keeps the code, the trial and the bias in control variables made with `set`, which belong to no plot.
+
+## Trim slope above the plan's budget
+
+The plan budgets the trim slope under 100 nA/V, so that one code step costs at most 0.22 nA at the 140 nA end.
+With the twelve-device triode the slope where the sink gives 140 nA is about 135 nA/V at tt, and the suppression
+bench prints a largest code step of 0.31 to 0.32 nA over the corners. The residual limit at 140 nA is 0.70 nA,
+and with the comparator offset (0.08 nA), the model (0.10 nA) and the hold (0.10 nA) the total stays under it.
+The residual and main benches at the three corners give 0.2 % of bias or less. A flatter trim needs a longer
+triode stack or a parallel fixed conductance, which the first note above shows to be costly in area.
