@@ -29,15 +29,15 @@ voltage VSupp, removes each bolometer's own share.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/penbolo.toml` of commit 98c1b41 on the schematic
+Every figure below comes from one `signoff run signoff/penbolo.toml` of commit 9a989bc on the schematic
 netlists of the three leaf cells, with estimated wire loads and no extracted layout. Worst values over the
 corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low passives); rows
 with samples take ten fixed-seed mismatch samples at tt.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual bias error after the channel's own calibration | at most 0.5 % | 0.127 % | 0.097 % | 0.054 % | main |
-| integrated charge error, 5 nA for 1 ms | at most 3 % | 0.53 % | 0.93 % | 1.22 % | main |
+| residual bias error after the channel's own calibration | at most 0.5 % | 0.127 % | 0.098 % | 0.054 % | main |
+| integrated charge error, 5 nA for 1 ms | at most 3 % | 0.55 % | 0.93 % | 1.23 % | main |
 | output swing at the follower | at least 1.2 V | 1.554 V | 1.358 V | 1.712 V | swing |
 | INL over that swing | at most 1 % | 0.022 % | 0.007 % | 0.010 % | swing |
 | sink at code 0 | at most 140 nA | 65.9 nA | 61.1 nA | 71.2 nA | suppression |
@@ -52,7 +52,7 @@ with samples take ten fixed-seed mismatch samples at tt.
 The main bench calibrates four bolometers of about 140, 180, 220 and 260 nA with the channel's own loop
 (follower, CDS, comparator, search logic in d_cosim and the bench VSupp source through 20 kOhm), then integrates
 a dark and a 5 nA frame of 1 ms for each, each after 3 ms of idle. It takes 1 min 57 s at tt on one core, and
-the whole CI run of that commit took 7 min 25 s on 8 cores (37 CPU-minutes).
+the whole CI run of that commit took 5 min 0 s on 8 cores (29 CPU-minutes).
 
 The residual row of the specification asks for codes found by a search on the fitted model. Until that model
 exists, its bench takes its codes from a floor search on the transistors. The drift row is the project's own.
