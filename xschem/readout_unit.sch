@@ -1321,28 +1321,3 @@ C {devices/lab_pin.sym} 3260 1900 0 0 {name=l201 sig_type=std_logic lab=rsel}
 N 3320 1900 3350 1900 {lab=vss}
 C {devices/lab_pin.sym} 3350 1900 0 1 {name=l202 sig_type=std_logic lab=vss}
 T {inverter pull-down, minimum} 3410 1880 0 0 0.25 0.25 {}
-T {estimated wire loads} 3700 -1060 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3750 -900 0 0 {name=CW1
-m=1
-value=20f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} 3750 -930 0 0 {name=lw1 sig_type=std_logic lab=nint}
-C {devices/lab_pin.sym} 3750 -870 0 0 {name=lw2 sig_type=std_logic lab=vss}
-T {estimated wire load} 3770 -910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4050 -900 0 0 {name=CW2
-m=1
-value=15f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} 4050 -930 0 0 {name=lw3 sig_type=std_logic lab=ndiode}
-C {devices/lab_pin.sym} 4050 -870 0 0 {name=lw4 sig_type=std_logic lab=vss}
-T {estimated wire load} 4070 -910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4350 -900 0 0 {name=CW3
-m=1
-value=5f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} 4350 -930 0 0 {name=lw5 sig_type=std_logic lab=nhold}
-C {devices/lab_pin.sym} 4350 -870 0 0 {name=lw6 sig_type=std_logic lab=vss}
-T {estimated wire load} 4370 -910 0 0 0.2 0.2 {}
