@@ -32,10 +32,14 @@ xchan vdd 0 vdig bol1_pin bol2 bol3 bol4 blind sel1 0 0 0 vinj vpc vnc vsref vsu
 + 0 vcm 0 0 dec col vbn channel
 cdec_est dec 0 10f
 
+* same-size MIM that gives C_INT at the corner, since the extracted unit renumbers its devices
+xcint_ref 0 0 sky130_fd_pr__cap_mim_m3_1 W=40.6 L=40.6 MF=1
+
 .control
 set num_threads=1
 save v(xchan.xunit.nint) i(vam1)
 echo "offset_na bias_na code step_v" > residual_levels.txt
+echo "bias_na code step_v" > residual_drift.txt
 
 * find the bolometer's own bias at mid code
 tran 1u 280u
@@ -76,25 +80,25 @@ foreach target 140e-9 200e-9 260e-9
   echo "level: offset $offset A, bias $&bias_na nA, code $code, frame step $&step V"
   echo "$offset $&bias_na $code $&step" >> residual_levels.txt
 
-  * let the blind and pixel bolometers fall 2.5 % together after calibration at 200 nA
-  if abs($target - 200e-9) < 1e-12
-    alter rbol1 = 9.75meg
-    alter rblind = 9.75meg
-    tran 1u 4335u
-    meas tran start_v find v(xchan.xunit.nint) at=3330u
-    meas tran end_v find v(xchan.xunit.nint) at=4330u
-    meas tran bias find i(vam1) at=3330u
-    let step = end_v - start_v
-    let bias_na = bias * 1e9
-    echo "drift: bias $&bias_na nA, code $code, frame step $&step V"
-    echo "$&bias_na $code $&step" > residual_drift.txt
-    alter rbol1 = 10meg
-    alter rblind = 10meg
-  end
+  * let the blind and pixel bolometers fall 2.5 % together, the pixel's whole bias with them
+  let drift_offset = $offset / 0.975
+  alter rbol1 = 9.75meg
+  alter rblind = 9.75meg
+  alter ioff1 dc = $&drift_offset
+  tran 1u 4335u
+  meas tran start_v find v(xchan.xunit.nint) at=3330u
+  meas tran end_v find v(xchan.xunit.nint) at=4330u
+  meas tran bias find i(vam1) at=3330u
+  let step = end_v - start_v
+  let bias_na = bias * 1e9
+  echo "drift: bias $&bias_na nA, code $code, frame step $&step V"
+  echo "$&bias_na $code $&step" >> residual_drift.txt
+  alter rbol1 = 10meg
+  alter rblind = 10meg
 end
 
-* capacitance of C_INT as the kit models it at this corner and sample
-let cint = @c.xchan.xunit.xcint.c1[capacitance]
+* C_INT at this corner and sample, from the bench's own copy of the MIM
+let cint = @c.xcint_ref.c1[capacitance]
 echo "$&cint" > residual_cint.txt
 .endc
 .end

@@ -188,7 +188,7 @@ N 1020 -690 1020 -670 {lab=nleg_cascode}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=l26 sig_type=std_logic lab=nleg_cascode}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -640 0 0 {name=MNMIR1
 L=20
-W=2
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -204,28 +204,8 @@ N 980 -640 950 -640 {lab=vbn}
 C {devices/lab_pin.sym} 950 -640 0 0 {name=l27 sig_type=std_logic lab=vbn}
 N 1020 -640 1050 -640 {lab=vss}
 C {devices/lab_pin.sym} 1050 -640 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {sink leg mirror 2 x W=2 L=20 as in the unit} 1130 -652 0 0 0.2 0.2 {}
-N 1020 -610 1020 -590 {lab=nleg_mirror}
-C {devices/lab_pin.sym} 1020 -590 0 1 {name=l29 sig_type=std_logic lab=nleg_mirror}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -560 0 0 {name=MNMIR2
-L=20
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 980 -560 950 -560 {lab=vbn}
-C {devices/lab_pin.sym} 950 -560 0 0 {name=l30 sig_type=std_logic lab=vbn}
-N 1020 -560 1050 -560 {lab=vss}
-C {devices/lab_pin.sym} 1050 -560 0 1 {name=l31 sig_type=std_logic lab=vss}
-N 1020 -530 1020 -510 {lab=nleg_triode}
+T {sink leg mirror W=5 L=20, a quarter wider than the unit's so the drift error is centred on the range} 1130 -652 0 0 0.2 0.2 {}
+N 1020 -610 1020 -510 {lab=nleg_triode}
 C {devices/lab_pin.sym} 1020 -510 0 1 {name=l32 sig_type=std_logic lab=nleg_triode}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -480 0 0 {name=MTRI1
 L=20
@@ -245,7 +225,7 @@ N 980 -480 950 -480 {lab=vsref}
 C {devices/lab_pin.sym} 950 -480 0 0 {name=l33 sig_type=std_logic lab=vsref}
 N 1020 -480 1050 -480 {lab=vss}
 C {devices/lab_pin.sym} 1050 -480 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {sink leg triode 12 x W=0.42 L=20 as in the unit, gate at vsref (mid-span) so the sink follows a common change near mid-span} 1130 -492 0 0 0.2 0.2 {}
+T {sink leg triode 6 x W=0.42 L=20 as in the unit, gate at vsref so the sink follows a common change of the bolometers} 1130 -492 0 0 0.2 0.2 {}
 N 1020 -450 1020 -430 {lab=ntriode1}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l35 sig_type=std_logic lab=ntriode1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -400 0 0 {name=MTRI2
@@ -346,128 +326,8 @@ N 980 -80 950 -80 {lab=vsref}
 C {devices/lab_pin.sym} 950 -80 0 0 {name=l48 sig_type=std_logic lab=vsref}
 N 1020 -80 1050 -80 {lab=vss}
 C {devices/lab_pin.sym} 1050 -80 0 1 {name=l49 sig_type=std_logic lab=vss}
-N 1020 -50 1020 -30 {lab=ntriode6}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l50 sig_type=std_logic lab=ntriode6}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MTRI7
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 980 0 950 0 {lab=vsref}
-C {devices/lab_pin.sym} 950 0 0 0 {name=l51 sig_type=std_logic lab=vsref}
-N 1020 0 1050 0 {lab=vss}
-C {devices/lab_pin.sym} 1050 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-N 1020 30 1020 50 {lab=ntriode7}
-C {devices/lab_pin.sym} 1020 50 0 1 {name=l53 sig_type=std_logic lab=ntriode7}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 80 0 0 {name=MTRI8
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 980 80 950 80 {lab=vsref}
-C {devices/lab_pin.sym} 950 80 0 0 {name=l54 sig_type=std_logic lab=vsref}
-N 1020 80 1050 80 {lab=vss}
-C {devices/lab_pin.sym} 1050 80 0 1 {name=l55 sig_type=std_logic lab=vss}
-N 1020 110 1020 130 {lab=ntriode8}
-C {devices/lab_pin.sym} 1020 130 0 1 {name=l56 sig_type=std_logic lab=ntriode8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 160 0 0 {name=MTRI9
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 980 160 950 160 {lab=vsref}
-C {devices/lab_pin.sym} 950 160 0 0 {name=l57 sig_type=std_logic lab=vsref}
-N 1020 160 1050 160 {lab=vss}
-C {devices/lab_pin.sym} 1050 160 0 1 {name=l58 sig_type=std_logic lab=vss}
-N 1020 190 1020 210 {lab=ntriode9}
-C {devices/lab_pin.sym} 1020 210 0 1 {name=l59 sig_type=std_logic lab=ntriode9}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 240 0 0 {name=MTRI10
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 980 240 950 240 {lab=vsref}
-C {devices/lab_pin.sym} 950 240 0 0 {name=l60 sig_type=std_logic lab=vsref}
-N 1020 240 1050 240 {lab=vss}
-C {devices/lab_pin.sym} 1050 240 0 1 {name=l61 sig_type=std_logic lab=vss}
-N 1020 270 1020 290 {lab=ntriode10}
-C {devices/lab_pin.sym} 1020 290 0 1 {name=l62 sig_type=std_logic lab=ntriode10}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 320 0 0 {name=MTRI11
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 980 320 950 320 {lab=vsref}
-C {devices/lab_pin.sym} 950 320 0 0 {name=l63 sig_type=std_logic lab=vsref}
-N 1020 320 1050 320 {lab=vss}
-C {devices/lab_pin.sym} 1050 320 0 1 {name=l64 sig_type=std_logic lab=vss}
-N 1020 350 1020 370 {lab=ntriode11}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l65 sig_type=std_logic lab=ntriode11}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 400 0 0 {name=MTRI12
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 980 400 950 400 {lab=vsref}
-C {devices/lab_pin.sym} 950 400 0 0 {name=l66 sig_type=std_logic lab=vsref}
-N 1020 400 1050 400 {lab=vss}
-C {devices/lab_pin.sym} 1050 400 0 1 {name=l67 sig_type=std_logic lab=vss}
-N 1020 430 1020 450 {lab=vss}
-C {devices/lab_pin.sym} 1020 450 0 0 {name=l68 sig_type=std_logic lab=vss}
+N 1020 -50 1020 -30 {lab=vss}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {vbn has no decoupling capacitor of its own. The 28 pF of sink gates and wire
 put its pole near 1 kHz, and flicker noise below that dominates, so an added
 100 pF MIM would take only 0.7 pA from the channel's noise estimate.} 960 520 0 0 0.25 0.25 {}

@@ -621,7 +621,7 @@ C {devices/lab_pin.sym} 50 1200 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {sink cascode W=2 L=4} 110 1180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1350 0 0 {name=MSM1
 L=20
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -639,27 +639,9 @@ N -20 1350 -40 1350 {lab=vbn}
 C {devices/lab_pin.sym} -40 1350 0 0 {name=l98 sig_type=std_logic lab=vbn}
 N 20 1350 50 1350 {lab=vss}
 C {devices/lab_pin.sym} 50 1350 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {sink mirror 2 x W=2 L=20, copies VBN} 110 1330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1410 0 0 {name=MSM2
-L=20
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 20 1440 20 1460 {lab=nsrc}
+T {sink mirror W=4 L=20, copies VBN; as much gate as before on the column VBN line} 110 1330 0 0 0.25 0.25 {}
+N 20 1380 20 1460 {lab=nsrc}
 C {devices/lab_pin.sym} 20 1460 0 1 {name=l100 sig_type=std_logic lab=nsrc}
-N -20 1410 -40 1410 {lab=vbn}
-C {devices/lab_pin.sym} -40 1410 0 0 {name=l101 sig_type=std_logic lab=vbn}
-N 20 1410 50 1410 {lab=vss}
-C {devices/lab_pin.sym} 50 1410 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=MTR1
 L=20
 W=0.42
@@ -680,7 +662,7 @@ N -20 1550 -40 1550 {lab=nhold}
 C {devices/lab_pin.sym} -40 1550 0 0 {name=l104 sig_type=std_logic lab=nhold}
 N 20 1550 50 1550 {lab=vss}
 C {devices/lab_pin.sym} 50 1550 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {triode degeneration 12 x W=0.42 L=20, trimmed from nhold} 110 1530 0 0 0.25 0.25 {}
+T {triode degeneration 6 x W=0.42 L=20, trimmed from nhold; about 0.45 V across it, so its incremental and DC resistance stay close over the code} 110 1530 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1610 0 0 {name=MTR2
 L=20
 W=0.42
@@ -771,116 +753,8 @@ N -20 1850 -40 1850 {lab=nhold}
 C {devices/lab_pin.sym} -40 1850 0 0 {name=l114 sig_type=std_logic lab=nhold}
 N 20 1850 50 1850 {lab=vss}
 C {devices/lab_pin.sym} 50 1850 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1910 0 0 {name=MTR7
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N -20 1910 -40 1910 {lab=nhold}
-C {devices/lab_pin.sym} -40 1910 0 0 {name=l116 sig_type=std_logic lab=nhold}
-N 20 1910 50 1910 {lab=vss}
-C {devices/lab_pin.sym} 50 1910 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1970 0 0 {name=MTR8
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N -20 1970 -40 1970 {lab=nhold}
-C {devices/lab_pin.sym} -40 1970 0 0 {name=l118 sig_type=std_logic lab=nhold}
-N 20 1970 50 1970 {lab=vss}
-C {devices/lab_pin.sym} 50 1970 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2030 0 0 {name=MTR9
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N -20 2030 -40 2030 {lab=nhold}
-C {devices/lab_pin.sym} -40 2030 0 0 {name=l120 sig_type=std_logic lab=nhold}
-N 20 2030 50 2030 {lab=vss}
-C {devices/lab_pin.sym} 50 2030 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2090 0 0 {name=MTR10
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N -20 2090 -40 2090 {lab=nhold}
-C {devices/lab_pin.sym} -40 2090 0 0 {name=l122 sig_type=std_logic lab=nhold}
-N 20 2090 50 2090 {lab=vss}
-C {devices/lab_pin.sym} 50 2090 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2150 0 0 {name=MTR11
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N -20 2150 -40 2150 {lab=nhold}
-C {devices/lab_pin.sym} -40 2150 0 0 {name=l124 sig_type=std_logic lab=nhold}
-N 20 2150 50 2150 {lab=vss}
-C {devices/lab_pin.sym} 50 2150 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2210 0 0 {name=MTR12
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 20 2240 20 2260 {lab=vss}
-C {devices/lab_pin.sym} 20 2260 0 1 {name=l126 sig_type=std_logic lab=vss}
-N -20 2210 -40 2210 {lab=nhold}
-C {devices/lab_pin.sym} -40 2210 0 0 {name=l127 sig_type=std_logic lab=nhold}
-N 20 2210 50 2210 {lab=vss}
-C {devices/lab_pin.sym} 50 2210 0 1 {name=l128 sig_type=std_logic lab=vss}
+N 20 1880 20 1900 {lab=vss}
+C {devices/lab_pin.sym} 20 1900 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {VSupp sample and hold} 1100 1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1200 0 0 {name=MSPN
 L=0.5

@@ -35,13 +35,18 @@ def errors_pct(levels, cint):
 
 
 def load_drift(path):
-    """Read the drift row: bias in nA, code, frame step in V."""
+    """Read the drift rows the deck wrote: bias in nA, code, frame step in V, one per level."""
     with open(path, encoding="ascii") as handle:
+        header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != 3:
-        raise ValueError(f"{path}: expected one row of bias, code and step")
-    bias, code, step = rows[0]
-    return {"bias_na": float(bias), "code": int(code), "step_v": float(step)}
+    if header != ["bias_na", "code", "step_v"] or not rows:
+        raise ValueError(f"{path}: no drift rows under the expected header")
+    drifts = []
+    for row in rows:
+        if len(row) != 3:
+            raise ValueError(f"{path}: bad row {row!r}")
+        drifts.append({"bias_na": float(row[0]), "code": int(row[1]), "step_v": float(row[2])})
+    return drifts
 
 
 def main(folder):
@@ -54,10 +59,14 @@ def main(folder):
         print(f"bias {level['bias_na']:.2f} nA, code {level['code']}, residual {value:+.3f} %")
     print(f"error_pct = {abs(worst(values)):.4f}")
 
-    drift = load_drift(os.path.join(folder, "residual_drift.txt"))
-    drift_value, = errors_pct([drift], cint)
-    print(f"after a common 2.5 % drift: bias {drift['bias_na']:.2f} nA, residual {drift_value:+.3f} %")
-    print(f"drift_pct = {abs(drift_value):.4f}")
+    drifts = load_drift(os.path.join(folder, "residual_drift.txt"))
+    if len(drifts) != len(levels):
+        raise ValueError(f"{len(levels)} levels but {len(drifts)} drift rows")
+    drift_values = errors_pct(drifts, cint)
+    for drift, value in zip(drifts, drift_values):
+        print(f"after a common 2.5 % drift: bias {drift['bias_na']:.2f} nA, code {drift['code']}, "
+              f"residual {value:+.3f} %")
+    print(f"drift_pct = {abs(worst(drift_values)):.4f}")
 
 
 if __name__ == "__main__":

@@ -44,7 +44,7 @@ The unit sets three values of the bench levels.
 |---|---|---|
 | vinj_level | 3.4 V | bolometer at 2.02 V at ss_cold (1.94 V at 3.3 V) |
 | vpc_drop | 1.9 V | mirror output within 0.1% up to 3.90 V on nint at ff and 70 C on 4.5 V, 4.01 V at ss_cold |
-| vnc_level | 2.4 V | sink within 0.1% down to 1.02 V (ss_cold) and 1.28 V (ff_hot) on nint, below the 1.5 V reset level |
+| vnc_level | 2.2 V | every cascode and mirror device of the sink and reference legs at least 0.2 V above its saturation voltage at the three corners and the four crossings; sink within 0.1% down to 1.25 V on nint at ff and 70 C, below the 1.5 V reset level |
 
 ## Operating point
 
@@ -95,3 +95,7 @@ The ten mismatch samples of the charge bench at tt gave 0.02% to 0.72%. The stee
 **Ringing under the trapezoidal rule.** With the trapezoidal rule, the net current rang by 20 nA around its value at a 200 ns time step, from the mirror's diode node. Gear integration and a 20 ns step both remove it, so the benches integrate with Gear.
 
 **Bolometer voltage at ss_cold.** With vinj at 3.3 V the bolometer sat at 1.94 V at ss_cold. Fix: vinj at 3.4 V.
+
+**Sink legs out of headroom at slow process and 70 C.** At ss, 70 C and 4.5 V with high passives the charge came out low, and more so at high trim codes. The charge bench, run at its three bias levels on the schematic of commit 9346d3e (`signoff sim signoff/penbolo.toml charge --corner ss_cold --samples 0 --at vdd=4.5 --at temp=70`), gave 1.16% at 140 nA (code 349), 2.20% at the bolometer's own 212 nA (code 619) and 3.61% at 260 nA (code 822), and the swing bench gave 0.40% of INL. Scratch operating points of the unit and the column reference at that corner showed the cause. The reference leg's triode stack (12 x W=0.42 L=20, gate at vsref 2.9 V) carries at most 211 nA there, less than the 218 nA of the blind bolometer, so VBN rose to 4.2 V and the reference mirror and every sink mirror went into triode (Vds of 7 to 43 mV). Each sink was then held by its cascode alone over the triode's resistance, and its output conductance grew with the code, 0.002, 0.11 and 0.29 nA/V at codes 0, 512 and 1023 for nint from 1.5 to 3.5 V. At tt and 70 C the reference mirror was already 0.45 V short of saturation (VBN 2.83 V). Fix: the sink legs of the drift note (six triode devices, one wider mirror device in the unit and in the reference) take half the stack voltage, which put the reference mirror 0.5 V above saturation at that corner with VBN at 1.60 V. VBN then sits at 1.26 to 1.60 V over the three corners and the four crossings, so vnc at 2.4 V left the reference's cascode only 42 to 59 mV above saturation at the fast corners and the sink's 0.1% knee at 1.41 V, 0.09 V under the reset level at ff and 70 C. vnc is now 2.2 V, which leaves every cascode and mirror device of both legs at least 0.2 V above saturation (0.35 V for the reference mirror at ss and 70 C) and puts the knee at 1.25 V. The charge bench now runs 140 nA and 260 nA besides the bolometer's own bias, so the case is covered at both ends of the code range. With these changes the charge bench gives -0.18%, +0.86% and +1.20% at that corner on the schematic and the INL is 0.013% (Crossing runs, run B), and the sink's output conductance stays under 0.003 nA/V at every code.
+
+**Operating point of the extracted unit at -20 C.** On the unit extracted from its first layout, the first operating point of several benches did not converge at ss_cold and at the cold crossings: the suppression bench's first `op`, and the initial operating point of each transient in the charge, swing, hold and power benches. ngspice then went on from an unconverged state. The suppression bench read a sink of -0.014 nA, the power bench 9.88 uW where the converged run gives 9.63 uW, and the residual bench found codes hundreds of steps off and missed its row with 3.1% at ss_cold. The schematic converged at every corner, and so did the extracted unit with gmin at 1e-12 S, which would leak picoamperes from the hold node. Fix: the block benches set `rshunt=1e16`, a 1e16 Ohm path from every node to ground, which leaks at most 0.5 fA and lets every operating point converge. The hold figures moved by 0.0001% of bias or less.
