@@ -3,30 +3,18 @@ penbolo charge bench
 * default for a run by hand
 .param vdd=5.0
 
-* bench levels
+* bench levels and the unit with its column
 .include $ROOT/benches/lib/levels.sp
+.include $ROOT/benches/lib/unit_bench.sp
 
 * supply
 vsupply vdd 0 {vdd}
 
-* unit and its column reference
-xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vbn vsupp supp vrst rst rsel col readout_unit
-xref vdd 0 vinj vpc vnc vsref blind vbn col column_reference
-
-* estimated loads of the other rows and the column wires
-ccol_est col 0 2p
-cvbn_est vbn 0 28p
-cvsupp_est vsupp 0 1.5p
-
-* bolometers
-rbol1 bol1 0 10meg
-rbol2 bol2 0 10meg
-rbol3 bol3 0 10meg
-rbol4 bol4 0 10meg
-rblind blind 0 10meg
-
 * signal, 5 nA more drawn from bolometer 1 in the third frame
 isignal bol1 0 dc 0 pulse(0 5n 8m 10n 10n 1.1m 12m)
+
+* bias offset of bolometer 1, its Norton form, set for each level below
+ioffset bol1 0 dc 0
 
 * strobes through 500 Ohm
 * The dc values hold bolometer 1 selected, reset and sample on for the
@@ -57,58 +45,105 @@ rsupp_src vsupp_s vsupp 20k
 * Lower gmin from its default of 1e-12 S, which would leak 3 pA from the
 * hold node, far more than the kit's junction models give. Integrate with
 * Gear, since the trapezoidal rule rings on the mirror's diode node.
-.options gmin=1e-15 method=gear
+* Tie every node to ground through 1e16 Ohm. Without that path the first
+* operating point of the extracted unit does not converge at -20 C, and a
+* failed one silently starts the transient from a wrong state. It leaks at
+* most 0.5 fA from any node.
+.options gmin=1e-15 method=gear rshunt=1e16
 
-* Calibrate with a DC search. The reset switch holds the integration node
-* at vrst, so the reset level's source carries the net current of the
-* selected bolometer's mirror and the sink. The search keeps the highest
-* code whose sink is still at most the mirrored current (floor side).
+* Run bolometer 1 at three bias levels: its own bias on 10 MOhm (target 0),
+* then about 140 nA and 260 nA, the ends of the trim code's range, where a
+* sink short of headroom shows first. Calibrate each with a DC search. The
+* reset switch holds the integration node at vrst, so the reset level's
+* source carries the net current of the selected bolometer's mirror and the
+* sink. The search keeps the highest code whose sink is still at most the
+* mirrored current (floor side).
 .control
 set num_threads=1
 
-* search the VSupp code, most significant bit first
-setplot const
-let code = 0
-let bit = 512
-while bit >= 1
-  let trial = code + bit
-  let level = 1.8 + trial * 2.2 / 1023
-  alter vsupp_src dc = $&level
-  op
-  if i(vrst_src) >= 0
-    let const.code = const.trial
+* find bolometer 1's own bias
+op
+let own = @rbol1[i]
+set own_amps = "$&own"
+
+foreach target 0 140e-9 260e-9
+
+  * set the offset, then correct it once for the injection device's shift
+  set offset = 0
+  if $target > 0
+    let first = $target - $own_amps
+    alter ioffset dc = $&first
+    op
+    let second = $target - @rbol1[i]
+    set offset = "$&second"
   end
-  destroy
-  setplot const
-  let bit = floor(bit / 2)
-end
-let level = 1.8 + code * 2.2 / 1023
-alter vsupp_src dc = $&level
-let cal_code = code
-print cal_code
+  alter ioffset dc = $offset
+  op
+  let bias_na = (@rbol1[i] + $offset) * 1e9
+  set bias_value = "$&bias_na"
 
-* integrate a dark frame and a 5 nA frame after a first frame
-tran 1u 9.0305m 0 2u
-let dark_start = 1e99
-let dark_end = 1e99
-let signal_start = 1e99
-let signal_end = 1e99
-meas tran dark_start find v(xunit.nint) at=4030.5u
-meas tran dark_end find v(xunit.nint) at=5030.5u
-meas tran signal_start find v(xunit.nint) at=8030.5u
-meas tran signal_end find v(xunit.nint) at=9030.5u
-if dark_start > 1e98 or dark_end > 1e98 or signal_start > 1e98 or signal_end > 1e98
-  echo "Error: charge measure failed"
-end
+  * search the VSupp code, most significant bit first
+  set code = 0
+  set bit = 512
+  repeat 10
+    let trial_value = $code + $bit
+    set trial = "$&trial_value"
+    let level = 1.8 + $trial * 2.2 / 1023
+    alter vsupp_src dc = $&level
+    op
+    if i(vrst_src) >= 0
+      set code = $trial
+    end
+    let half = floor($bit / 2)
+    set bit = "$&half"
+  end
+  let level = 1.8 + $code * 2.2 / 1023
+  alter vsupp_src dc = $&level
 
-* Take C_INT as drawn at this corner and sample, mismatch included, from the
-* capacitor inside the kit's MIM subcircuit.
-let cint_pf = @c.xunit.xcint.c1[capacitance] * 1e12
-let dark_step = dark_end - dark_start
-let signal_step = signal_end - signal_start
-let charge_pc = (signal_step - dark_step) * cint_pf
-let error_pct = abs(charge_pc - 5) / 5 * 100
-print cint_pf dark_step signal_step charge_pc error_pct
+  * integrate a dark frame and a 5 nA frame after a first frame
+  tran 1u 9.0305m 0 2u
+  let dark_start = 1e99
+  let dark_end = 1e99
+  let signal_start = 1e99
+  let signal_end = 1e99
+  let col_dark_start = 1e99
+  let col_dark_end = 1e99
+  let col_signal_start = 1e99
+  let col_signal_end = 1e99
+  meas tran dark_start find v(xunit.nint) at=4030.5u
+  meas tran dark_end find v(xunit.nint) at=5030.5u
+  meas tran signal_start find v(xunit.nint) at=8030.5u
+  meas tran signal_end find v(xunit.nint) at=9030.5u
+  meas tran col_dark_start find v(col) at=4030.5u
+  meas tran col_dark_end find v(col) at=5030.5u
+  meas tran col_signal_start find v(col) at=8030.5u
+  meas tran col_signal_end find v(col) at=9030.5u
+  if dark_start > 1e98 or dark_end > 1e98 or signal_start > 1e98 or signal_end > 1e98
+    echo "Error: integration node measure failed at bias level $target"
+    quit 1
+  end
+  if col_dark_start > 1e98 or col_dark_end > 1e98 or col_signal_start > 1e98 or col_signal_end > 1e98
+    echo "Error: column line measure failed at bias level $target"
+    quit 1
+  end
+
+  * charge at the integration node and the column line, C_INT from the
+  * bench's reference MIM at this corner and sample
+  let cint_pf = @c.xcint_ref.c1[capacitance] * 1e12
+  let bias_na = $bias_value
+  let cal_code = $code
+  let dark_step = dark_end - dark_start
+  let signal_step = signal_end - signal_start
+  let charge_pc = (signal_step - dark_step) * cint_pf
+  let error_pct = abs(charge_pc - 5) / 5 * 100
+  let col_dark_step = col_dark_end - col_dark_start
+  let col_signal_step = col_signal_end - col_signal_start
+  let column_charge_pc = (col_signal_step - col_dark_step) * cint_pf
+  let follower_gain = (col_signal_step - col_dark_step) / (signal_step - dark_step)
+  echo "bias level $target: $&bias_na nA, code $code"
+  print bias_na cal_code cint_pf dark_step signal_step charge_pc error_pct
+  print col_dark_step col_signal_step column_charge_pc follower_gain
+end
 .endc
 
 .end

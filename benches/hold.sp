@@ -3,27 +3,12 @@ penbolo hold bench
 * default for a run by hand
 .param vdd=5.0
 
-* bench levels
+* bench levels and the unit with its column
 .include $ROOT/benches/lib/levels.sp
+.include $ROOT/benches/lib/unit_bench.sp
 
 * supply
 vsupply vdd 0 {vdd}
-
-* unit and its column reference
-xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vbn vsupp supp vrst rst rsel col readout_unit
-xref vdd 0 vinj vpc vnc vsref blind vbn col column_reference
-
-* estimated loads of the other rows and the column wires
-ccol_est col 0 2p
-cvbn_est vbn 0 28p
-cvsupp_est vsupp 0 1.5p
-
-* bolometers
-rbol1 bol1 0 10meg
-rbol2 bol2 0 10meg
-rbol3 bol3 0 10meg
-rbol4 bol4 0 10meg
-rblind blind 0 10meg
 
 * strobes through 500 Ohm, reset held, 2 us samples 3 ms apart
 vsel1_strobe sel1_s 0 0
@@ -49,25 +34,31 @@ rsupp_src vsupp_s vsupp 20k
 * junction, which at 1 pA/V would leak 3 pA from the hold node, a hundred
 * times what the kit's junction and GIDL models give at 70 C. Integrate
 * with Gear, since the trapezoidal rule rings on the mirror's diode node.
-.options gmin=1e-15 method=gear
+* Tie every node to ground through 1e16 Ohm. Without that path the first
+* operating point of the extracted unit does not converge at -20 C, and a
+* failed one silently starts the transient from a wrong state. It leaks at
+* most 0.5 fA from any node.
+.options gmin=1e-15 method=gear rshunt=1e16
 
 * The reset switch holds the integration node at vrst and no bolometer is
 * selected, so the reset level's source carries the sink current alone.
 * The first sample brings the hold node from the operating point to its
 * level, and VBN recovers from that step for 3 ms. The hold is measured
-* for 2 ms from 28 us after the second sample, once the line has moved.
-* The step runs take the first sample at the other end of the span, so
-* their change also holds VBN's recovery from a full-span step.
+* for 2 ms from 4 us after the second sample, before the line moves, so
+* the window takes in the line's step to the far end of the span, as when
+* the other rows of the column drive the line while this unit holds. The
+* step runs take the first sample at the other end of the span, so their
+* change also holds VBN's recovery from a full-span step.
 .control
 set num_threads=1
 
 * sample code 0, line to code 1023
-tran 0.2u 5.04m 0 5u
+tran 0.2u 5.02m 0 5u
 let sink = -i(vrst_src)
 let start_amps = 1e99
 let end_amps = 1e99
-meas tran start_amps find sink at=3.04m
-meas tran end_amps find sink at=5.04m
+meas tran start_amps find sink at=3.016m
+meas tran end_amps find sink at=5.016m
 if start_amps > 1e98 or end_amps > 1e98
   echo "Error: hold measure failed with the line moved up"
 end
@@ -77,12 +68,12 @@ echo "up $&hold_up_change_pct" > hold_changes.txt
 
 * sample code 1023, line to code 0
 alter @vsupp_src[pwl] = [ 0 4.0 1m 4.0 1.01m 4.0 3.02m 4.0 3.03m 1.8 ]
-tran 0.2u 5.04m 0 5u
+tran 0.2u 5.02m 0 5u
 let sink = -i(vrst_src)
 let start_amps = 1e99
 let end_amps = 1e99
-meas tran start_amps find sink at=3.04m
-meas tran end_amps find sink at=5.04m
+meas tran start_amps find sink at=3.016m
+meas tran end_amps find sink at=5.016m
 if start_amps > 1e98 or end_amps > 1e98
   echo "Error: hold measure failed with the line moved down"
 end
@@ -92,12 +83,12 @@ echo "down $&hold_down_change_pct" >> hold_changes.txt
 
 * sample code 0 after code 1023, line to code 1023
 alter @vsupp_src[pwl] = [ 0 4.0 1m 4.0 1.01m 1.8 3.02m 1.8 3.03m 4.0 ]
-tran 0.2u 5.04m 0 5u
+tran 0.2u 5.02m 0 5u
 let sink = -i(vrst_src)
 let start_amps = 1e99
 let end_amps = 1e99
-meas tran start_amps find sink at=3.04m
-meas tran end_amps find sink at=5.04m
+meas tran start_amps find sink at=3.016m
+meas tran end_amps find sink at=5.016m
 if start_amps > 1e98 or end_amps > 1e98
   echo "Error: hold measure failed after a step down"
 end
@@ -107,12 +98,12 @@ echo "step_up $&hold_step_up_change_pct" >> hold_changes.txt
 
 * sample code 1023 after code 0, line to code 0
 alter @vsupp_src[pwl] = [ 0 1.8 1m 1.8 1.01m 4.0 3.02m 4.0 3.03m 1.8 ]
-tran 0.2u 5.04m 0 5u
+tran 0.2u 5.02m 0 5u
 let sink = -i(vrst_src)
 let start_amps = 1e99
 let end_amps = 1e99
-meas tran start_amps find sink at=3.04m
-meas tran end_amps find sink at=5.04m
+meas tran start_amps find sink at=3.016m
+meas tran end_amps find sink at=5.016m
 if start_amps > 1e98 or end_amps > 1e98
   echo "Error: hold measure failed after a step up"
 end

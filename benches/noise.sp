@@ -11,12 +11,9 @@ vsupply vdd 0 {vdd}
 vlogic vdig 0 {vdig}
 .include $ROOT/benches/lib/levels.sp
 
-* bolometers, the blind one at its nominal value
-rbol1 bol1 0 10meg
-rbol2 bol2 0 10meg
-rbol3 bol3 0 10meg
-rbol4 bol4 0 10meg
-rblind blind 0 10meg
+* bolometers, the blind one at its nominal value, and reference capacitors
+.include $ROOT/benches/lib/bolometers.sp
+.include $ROOT/benches/lib/reference_mims.sp
 
 * test current at the selected bolometer, its Norton form
 itest bol1 0 dc 0 ac 1
@@ -60,6 +57,12 @@ rsupp_src vsupp_s vsupp 20k
 * frequency of the run (6e14 Ohm at 1 Hz against 1.4e11 Ohm of the hold capacitor).
 lhold_dc xchan.xunit.nhold vsupp_s 1e14
 
+* Tie every node to ground through 1e16 Ohm. Without that path the first
+* operating point of the extracted unit does not converge at -20 C, and a
+* failed one silently starts the transient from a wrong state. It leaks at
+* most 0.5 fA from any node.
+.options rshunt=1e16
+
 .control
 set num_threads=1
 
@@ -90,9 +93,9 @@ end
 let hold = v(xchan.xunit.nhold)
 echo "VSupp $low V puts the integration node at $&node V, hold node at $&hold V"
 
-* capacitances of the hold and integration capacitors
-let hold_cap = @c.xchan.xunit.xcsupp.c1[capacitance]
-let cint = @c.xchan.xunit.xcint.c1[capacitance]
+* capacitances of the hold and integration capacitors at this corner
+let hold_cap = @c.xcsupp_ref.c1[capacitance]
+let cint = @c.xcint_ref.c1[capacitance]
 echo "hold_cap_f $&hold_cap" > noise_sampled.txt
 echo "cint_f $&cint" >> noise_sampled.txt
 

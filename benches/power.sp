@@ -6,11 +6,7 @@ vlogic vdig 0 {vdig}
 .include $ROOT/benches/lib/levels.sp
 
 * bolometers, the blind one at its nominal value
-rbol1 bol1 0 10meg
-rbol2 bol2 0 10meg
-rbol3 bol3 0 10meg
-rbol4 bol4 0 10meg
-rblind blind 0 10meg
+.include $ROOT/benches/lib/bolometers.sp
 
 * channel
 .include $ROOT/spice/channel.spice
@@ -49,6 +45,12 @@ cdec_est dec 0 10f
 * VSupp near mid-span (code 512), through 20 kOhm
 vsupp_src vsupp_s 0 2.9
 rsupp_src vsupp_s vsupp 20k
+
+* Tie every node to ground through 1e16 Ohm. Without that path the first
+* operating point of the extracted unit does not converge at -20 C, and a
+* failed one silently starts the transient from a wrong state. It leaks at
+* most 0.5 fA from any node.
+.options rshunt=1e16
 
 .control
 set num_threads=1

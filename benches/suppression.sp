@@ -3,27 +3,12 @@ penbolo suppression bench
 * default for a run by hand
 .param vdd=5.0
 
-* bench levels
+* bench levels and the unit with its column
 .include $ROOT/benches/lib/levels.sp
+.include $ROOT/benches/lib/unit_bench.sp
 
 * supply
 vsupply vdd 0 {vdd}
-
-* unit and its column reference
-xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vbn vsupp supp vrst rst rsel col readout_unit
-xref vdd 0 vinj vpc vnc vsref blind vbn col column_reference
-
-* estimated loads of the other rows and the column wires
-ccol_est col 0 2p
-cvbn_est vbn 0 28p
-cvsupp_est vsupp 0 1.5p
-
-* bolometers, blind one at its nominal value
-rbol1 bol1 0 10meg
-rbol2 bol2 0 10meg
-rbol3 bol3 0 10meg
-rbol4 bol4 0 10meg
-rblind blind 0 10meg
 
 * strobes through 500 Ohm
 vsel1_strobe sel1_s 0 0
@@ -48,7 +33,11 @@ rsupp_src vsupp_s vsupp 20k
 
 * Integrate with Gear, since the trapezoidal rule rings on the mirror's
 * diode node.
-.options method=gear
+* Tie every node to ground through 1e16 Ohm. Without that path the first
+* operating point of the extracted unit does not converge at -20 C, and a
+* failed one silently starts the transient from a wrong state. It leaks at
+* most 0.5 fA from any node.
+.options method=gear rshunt=1e16
 
 * No bolometer is selected and the reset switch holds the integration node
 * at vrst, so the reset level's source carries the sink current alone.
@@ -62,6 +51,12 @@ let node_error = abs(v(xunit.nint) - v(vrst_s))
 if node_error > 0.05
   echo "Error: integration node not held at vrst at code 0"
 end
+
+* A failed operating point leaves the sink unbiased, near zero or negative.
+if sink_min_na < 1
+  echo "Error: sink of $&sink_min_na nA at code 0, the operating point failed"
+  quit 1
+end
 print sink_min_na
 
 * sink at code 1023
@@ -71,6 +66,10 @@ let sink_max_na = -i(vrst_src) * 1e9
 let node_error = abs(v(xunit.nint) - v(vrst_s))
 if node_error > 0.05
   echo "Error: integration node not held at vrst at code 1023"
+end
+if sink_max_na < 1
+  echo "Error: sink of $&sink_max_na nA at code 1023, the operating point failed"
+  quit 1
 end
 print sink_max_na
 

@@ -3,27 +3,12 @@ penbolo swing bench
 * default for a run by hand
 .param vdd=5.0
 
-* bench levels
+* bench levels and the unit with its column
 .include $ROOT/benches/lib/levels.sp
+.include $ROOT/benches/lib/unit_bench.sp
 
 * supply
 vsupply vdd 0 {vdd}
-
-* unit and its column reference
-xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vbn vsupp supp vrst rst rsel col readout_unit
-xref vdd 0 vinj vpc vnc vsref blind vbn col column_reference
-
-* estimated loads of the other rows and the column wires
-ccol_est col 0 2p
-cvbn_est vbn 0 28p
-cvsupp_est vsupp 0 1.5p
-
-* bolometers
-rbol1 bol1 0 10meg
-rbol2 bol2 0 10meg
-rbol3 bol3 0 10meg
-rbol4 bol4 0 10meg
-rblind blind 0 10meg
 
 * signal, 5 nA more drawn from bolometer 1 in the second frame
 isignal bol1 0 dc 0 pulse(0 5n 4m 10n 10n 1.1m 8m)
@@ -56,7 +41,11 @@ rsupp_src vsupp_s vsupp 20k
 * Lower gmin from its default of 1e-12 S, which would leak 3 pA from the
 * hold node, far more than the kit's junction models give. Integrate with
 * Gear, since the trapezoidal rule rings on the mirror's diode node.
-.options gmin=1e-15 method=gear
+* Tie every node to ground through 1e16 Ohm. Without that path the first
+* operating point of the extracted unit does not converge at -20 C, and a
+* failed one silently starts the transient from a wrong state. It leaks at
+* most 0.5 fA from any node.
+.options gmin=1e-15 method=gear rshunt=1e16
 
 * Calibrate with a DC search. The reset switch holds the integration node
 * at vrst, so the reset level's source carries the net current of the
