@@ -8,16 +8,39 @@ vlogic vdig 0 {vdig}
 * strobes, logic clock, signal currents and run length
 .include $ROOT/build/bench/main_sources.sp
 
-* bolometers and their bias spread (about 140, 180, 220 and 260 nA near 2.1 V)
-rbol1 bol1 0 10meg
-rbol2 bol2 0 10meg
-rbol3 bol3 0 10meg
-rbol4 bol4 0 10meg
-ioff1 bol1 0 -70n
-ioff2 bol2 0 -30n
-ioff3 bol3 0 10n
-ioff4 bol4 0 50n
+* bolometers with Norton offsets for 140, 180, 220 and 260 nA
+.param rbol=10meg
+rbol1 bol1 0 {rbol}
+rbol2 bol2 0 {rbol}
+rbol3 bol3 0 {rbol}
+rbol4 bol4 0 {rbol}
+boff1 bol1 0 i = 140n - v(held1) / {rbol}
+boff2 bol2 0 i = 180n - v(held2) / {rbol}
+boff3 bol3 0 i = 220n - v(held3) / {rbol}
+boff4 bol4 0 i = 260n - v(held4) / {rbol}
 rblind blind 0 10meg
+
+* Hold each bolometer's own voltage, tracked while it is selected alone in the settle time. While it
+* tracks, the offset makes the bolometer carry exactly its target, so the held voltage is the one it
+* sits at with that bias at this corner and sample.
+bsense1 sense1 0 v = v(bol1)
+bsense2 sense2 0 v = v(bol2)
+bsense3 sense3 0 v = v(bol3)
+bsense4 sense4 0 v = v(bol4)
+strack1 sense1 held1 track1 0 track
+strack2 sense2 held2 track2 0 track
+strack3 sense3 held3 track3 0 track
+strack4 sense4 held4 track4 0 track
+chold1 held1 0 1n
+chold2 held2 0 1n
+chold3 held3 0 1n
+chold4 held4 0 1n
+rstart1 held1 held_start 1t
+rstart2 held2 held_start 1t
+rstart3 held3 held_start 1t
+rstart4 held4 held_start 1t
+vheld_start held_start 0 2.1
+.model track sw vt=2.5 vh=0.1 ron=1k roff=1e16
 
 * ammeters between the unit and its bolometers
 vam1 bol1_pin bol1 0
@@ -44,6 +67,9 @@ bvsupp vsupp_src 0 v = 1.8 + 2.2 / 1023 * (512 * v(c9) + 256 * v(c8) + 128 * v(c
 + + 32 * v(c5) + 16 * v(c4) + 8 * v(c3) + 4 * v(c2) + 2 * v(c1) + v(c0))
 rvsupp vsupp_src vsupp 20k
 
+* kit MIMs at the unit's capacitor sizes, for C_INT at this corner and sample
+.include $ROOT/benches/lib/reference_mims.sp
+
 .control
 set num_threads=1
 save v(xchan.xunit.nint) v(col) v(bol1) v(bol2) v(bol3) v(bol4) i(vam1) i(vam2) i(vam3) i(vam4)
@@ -59,8 +85,8 @@ wrdata main_wave.txt v(xchan.xunit.nint) v(col) v(bol1) v(bol2) v(bol3) v(bol4) 
 + i(vam3) i(vam4) v(vsupp) v(dec)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done)
 
-* capacitance of C_INT as the kit models it at this corner and sample
-let cint = @c.xchan.xunit.xcint.c1[capacitance]
+* capacitance of the bench MIM as the kit models it at this corner and sample
+let cint = @c.xcint_ref.c1[capacitance]
 echo "$&cint" > main_cint.txt
 .endc
 .end

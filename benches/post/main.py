@@ -8,6 +8,8 @@ import numpy as np
 import schedule as plan
 
 SIGNAL = 5e-9
+TARGETS = [140e-9, 180e-9, 220e-9, 260e-9]
+TARGET_TOLERANCE = 0.5e-9
 CODE_BITS = [f"v(c{bit})" for bit in range(9, -1, -1)]
 
 
@@ -53,17 +55,25 @@ def bolometer_figures(wave, schedule, cint, bolometer):
         raise ValueError(f"bolometer {bolometer} lacks a dark or a lit frame")
     search_end = [window[1] for number, window in schedule.searches if number == bolometer][0]
 
-    steps = {}
+    # integration node and column line, each from its first to its last sample of the frame
+    steps, column_steps = {}, {}
     for lit, frame in frames.items():
         steps[lit] = at(wave, "v(xchan.xunit.nint)", frame.last_sample) - at(
             wave, "v(xchan.xunit.nint)", frame.first_sample)
+        column_steps[lit] = at(wave, "v(col)", frame.last_sample) - at(wave, "v(col)", frame.first_sample)
     dark = frames[False]
     bias = at(wave, f"i(vam{bolometer})", dark.first_sample)
     if bias <= 0:
         raise ValueError(f"bolometer {bolometer} carries no bias current ({bias} A)")
+    target = TARGETS[bolometer - 1]
+    if abs(bias - target) > TARGET_TOLERANCE:
+        raise ValueError(f"bolometer {bolometer} carries {bias * 1e9:.2f} nA, not its {target * 1e9:.0f} nA")
 
     residual = cint * steps[False] / plan.FRAME
     charge = cint * (steps[True] - steps[False])
+    column_charge = cint * (column_steps[True] - column_steps[False])
+    if charge <= 0:
+        raise ValueError(f"bolometer {bolometer} integrated no signal charge ({charge} C)")
     return {
         "bolometer": bolometer,
         "v_bol": at(wave, f"v(bol{bolometer})", dark.first_sample),
@@ -72,6 +82,9 @@ def bolometer_figures(wave, schedule, cint, bolometer):
         "residual_pct": 100 * residual / bias,
         "charge_pc": charge * 1e12,
         "charge_error_pct": 100 * (charge - SIGNAL * plan.FRAME) / (SIGNAL * plan.FRAME),
+        "column_charge_pc": column_charge * 1e12,
+        "follower_gain": column_charge / charge,
+        "follower_offset_v": at(wave, "v(col)", dark.first_sample) - at(wave, "v(xchan.xunit.nint)", dark.first_sample),
     }
 
 
@@ -92,13 +105,20 @@ def report(wave, schedule, cint):
               f"at decision {at(wave, 'v(col)', step.decision_sample):.4f} V, "
               f"dec {at(wave, 'v(dec)', step.decide[0] + 1e-6):.2f} V, "
               f"code after {code_at(wave, step.decide[1] + 2e-6)}")
+    for frame in schedule.frames:
+        print(f"bolometer {frame.bolometer} {'lit' if frame.lit else 'dark'} frame: "
+              f"col {at(wave, 'v(col)', frame.first_sample):.4f} V at reset, "
+              f"{at(wave, 'v(col)', frame.last_sample):.4f} V at the end")
     for record in records:
         print(f"bolometer {record['bolometer']}: {record['v_bol']:.4f} V, {record['bias_na']:.2f} nA, "
               f"code {record['code']}, residual {record['residual_pct']:+.3f} %, "
-              f"charge {record['charge_pc']:.4f} pC ({record['charge_error_pct']:+.2f} %)")
+              f"charge {record['charge_pc']:.4f} pC ({record['charge_error_pct']:+.2f} %), "
+              f"at the column {record['column_charge_pc']:.4f} pC, follower gain {record['follower_gain']:.4f}, "
+              f"offset {record['follower_offset_v']:+.4f} V")
     return {
         "residual_pct": abs(worst([r["residual_pct"] for r in records])),
         "charge_error_pct": abs(worst([r["charge_error_pct"] for r in records])),
+        "follower_gain": min(r["follower_gain"] for r in records),
     }
 
 

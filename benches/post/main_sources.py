@@ -29,20 +29,27 @@ def main(path):
 
     # unit and comparator strobes at 5 V
     for bolometer in range(1, plan.BOLOMETERS + 1):
-        windows = [window for number, window in schedule.searches if number == bolometer]
+        windows = [setup.select for setup in schedule.setups if setup.bolometer == bolometer]
+        windows += [window for number, window in schedule.searches if number == bolometer]
         windows += [frame.select for frame in frames if frame.bolometer == bolometer]
         lines.append(source(f"sel{bolometer}", f"sel{bolometer}", windows, "{vdd}"))
-    lines.append(source("rst", "rst", [s.reset for s in steps] + [f.reset for f in frames], "{vdd}"))
+    resets = [setup.select for setup in schedule.setups] + [s.reset for s in steps] + [f.reset for f in frames]
+    lines.append(source("rst", "rst", resets, "{vdd}"))
     lines.append(source("supp", "supp", [s.supp for s in steps] + [f.supp for f in frames], "{vdd}"))
     lines.append(source("az", "az", [s.az for s in steps], "{vdd}"))
     lines.append(source("clk", "clk", [s.clk for s in steps], "{vdd}"))
     searches = [window for _, window in schedule.searches]
-    lines.append(source("rsel", "rsel", searches + [f.read for f in frames], "{vdd}"))
+    reads = [f.reset_read for f in frames] + [f.read for f in frames]
+    lines.append(source("rsel", "rsel", searches + reads, "{vdd}"))
 
     # logic clock and strobes at vdig
     lines.append(source("lclk", "lclk", schedule.clock, "{vdig}"))
     lines.append(source("start", "start", schedule.starts, "{vdig}"))
     lines.append(source("decide", "decide", [s.decide for s in steps], "{vdig}"))
+
+    # bias set-up: each bolometer's track-and-hold follows it while it is selected alone
+    for setup in schedule.setups:
+        lines.append(source(f"track{setup.bolometer}", f"track{setup.bolometer}", [setup.track], "{vdd}"))
 
     # 5 nA signal across each bolometer in its lit frame
     for bolometer in range(1, plan.BOLOMETERS + 1):

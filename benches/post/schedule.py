@@ -20,9 +20,23 @@ LOGIC_PERIOD = 10 * US
 FRAME = 1000 * US
 FRAME_SAMPLE_DELAY = 5 * US
 READ = 30 * US
+RESET_READ_AFTER_SAMPLE = 2 * US
 IDLE = 3000 * US
 SETTLE = 500 * US
+SETUP_START = 20 * US
+SETUP_SELECT = 80 * US
+SETUP_HOLD_BEFORE_END = 5 * US
+SETUP_PERIOD = 100 * US
 EDGE = 10e-9
+
+
+@dataclass
+class Setup:
+    """Bias set-up of one bolometer: selected alone, its offset tracking its voltage until the hold."""
+
+    bolometer: int
+    select: tuple
+    track: tuple
 
 
 @dataclass
@@ -34,6 +48,7 @@ class Frame:
     select: tuple
     reset: tuple
     supp: tuple
+    reset_read: tuple
     read: tuple
     first_sample: float
     last_sample: float
@@ -58,6 +73,7 @@ class Step:
 class Schedule:
     """Every strobe of the main bench, as (start, end) intervals in seconds."""
 
+    setups: list = field(default_factory=list)
     steps: list = field(default_factory=list)
     clock: list = field(default_factory=list)
     frames: list = field(default_factory=list)
@@ -80,8 +96,14 @@ def one_integration(begin):
 
 
 def build():
-    """Lay out the searches of all bolometers, then their dark and lit frames."""
+    """Lay out the bias set-up in the settle time, the searches of all bolometers, then their frames."""
     schedule = Schedule()
+    for bolometer in range(1, BOLOMETERS + 1):
+        start = SETUP_START + (bolometer - 1) * SETUP_PERIOD
+        select = (start, start + SETUP_SELECT)
+        schedule.setups.append(Setup(bolometer, select, (start, select[1] - SETUP_HOLD_BEFORE_END)))
+    if schedule.setups[-1].select[1] >= SETTLE:
+        raise ValueError("the bias set-up runs past the settle time")
     time = SETTLE
 
     for bolometer in range(1, BOLOMETERS + 1):
@@ -112,13 +134,14 @@ def build():
 
         # dark then lit frame, each after an idle gap
         for lit in (False, True):
-            select = (time, 0.0)
             reset, supp = one_integration(time + SEL_LEAD - RESET)
             first = reset[1] + FRAME_SAMPLE_DELAY
             last = first + FRAME
+            # Read the column at the reset level as well, for the column's own double sample.
+            reset_read = (reset[0], first + RESET_READ_AFTER_SAMPLE)
             read = (last - READ, last + 5 * US)
             select = (time, read[1])
-            schedule.frames.append(Frame(bolometer, lit, select, reset, supp, read, first, last))
+            schedule.frames.append(Frame(bolometer, lit, select, reset, supp, reset_read, read, first, last))
             time = grid(read[1] + (IDLE if not lit else LOGIC_PERIOD))
 
     schedule.end = time + LOGIC_PERIOD

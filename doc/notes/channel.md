@@ -32,3 +32,9 @@ bench prints a largest code step of 0.31 to 0.32 nA over the corners. The residu
 and with the comparator offset (0.08 nA), the model (0.10 nA) and the hold (0.10 nA) the total stays under it.
 The residual and main benches at the three corners give 0.2 % of bias or less. A flatter trim needs a longer
 triode stack or a parallel fixed conductance, which the first note above shows to be costly in area.
+
+## Design failures
+
+**Main bench biases off their span.** The main bench first gave its four bolometers fixed Norton offsets of -70, -30, 10 and 50 nA. The bolometer voltage follows the injection device's threshold, so the biases came out at 134 to 251 nA at ss_cold and 150 to 268 nA at ff_hot, and one end of the 140 to 260 nA range went untested at each extreme corner. Fix: the bench sets each offset from that bolometer's own voltage at the corner and sample (next note), and its post script fails when a bias is more than 0.5 nA from 140, 180, 220 or 260 nA.
+
+**Operating points stopped the search logic.** Setting those offsets from a short operating point per bolometer in the control block, before the transient, left the transient without its search logic. Each analysis restarts the d_cosim instance, and an Icarus simulation can run only once in an ngspice process ("This VVP simulation has already run and can not be reused"), so from the second analysis on the instance had no ports. Fix: the offsets are set inside the one transient. In the settle time each bolometer is selected alone for 80 us with the reset switch closed, while a bench track-and-hold makes its offset the target less its own voltage over 10 MOhm, so the bolometer carries exactly its target. The hold opens 5 us before the select ends, and the held voltage fixes the offset for the rest of the run.
