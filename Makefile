@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all netlist rtl bench test main signoff clean
 
-all: netlist rtl bench
+all: netlist rtl bench layout
 
 # netlist leaf cells
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -33,8 +33,14 @@ $(BUILD)/bench/main_sources.sp: benches/post/main_sources.py benches/post/schedu
 	@mkdir -p $(BUILD)/bench
 	$(PYTHON) benches/post/main_sources.py $@
 
-test:
+# install the test tools, then run the measurement code's tests
+test: $(BUILD)/python.stamp
 	$(PYTHON) -m pytest -q tests
+
+$(BUILD)/python.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # run the whole channel at typical
 main: all
@@ -45,3 +51,6 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+include layout.mk
+include records.mk

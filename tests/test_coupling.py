@@ -1,0 +1,88 @@
+"""Coupling onto the hold node from the extracted unit."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+
+SCRIPT = os.path.join(ROOT, "layout", "coupling.py")
+
+
+def run_case(case):
+    return subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, case)], capture_output=True, text=True)
+
+
+def table_of(text):
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] != "net":
+            rows[words[0]] = [float(word) for word in words[1:]]
+    return rows
+
+
+def total_of(text):
+    for line in text.splitlines():
+        if line.startswith("total_fc"):
+            return float(line.split("=")[1])
+    return None
+
+
+def test_known_coupling():
+    print("coupling: nint, vsupp, col, supp and a triode inner node, in both node orders")
+    result = run_case("coupling_known.spice")
+    assert result.returncode == 0, result.stderr
+    rows = table_of(result.stdout)
+    assert rows["nint"] == pytest.approx([0.1, 1.71, 0.171], abs=1e-4)
+    assert rows["vsupp"] == pytest.approx([0.05, 2.2, 0.11], abs=1e-4)
+    assert rows["col"] == pytest.approx([0.02, 2.3, 0.046], abs=1e-4)
+    assert rows["supp"] == pytest.approx([0.01, 5.5, 0.055], abs=1e-4)
+    assert rows["net7"] == pytest.approx([0.2, 0.01, 0.002], abs=1e-4)
+    assert rows["vss"][2] == 0.0
+    assert total_of(result.stdout) == pytest.approx(0.384, abs=1e-4)
+
+
+def test_over_limit_fails():
+    print("coupling: 0.3 fF from nint is 0.51 fC, over the limit")
+    result = run_case("coupling_over.spice")
+    assert result.returncode != 0
+    assert total_of(result.stdout) == pytest.approx(0.513, abs=1e-4)
+
+
+def test_net_without_swing_fails():
+    print("coupling: a net that the swing table does not know")
+    result = run_case("coupling_unknown_net.spice")
+    assert result.returncode != 0
+    assert "net3" in result.stderr
+    assert total_of(result.stdout) is None
+
+
+def test_garbled_value_fails():
+    print("coupling: a capacitor value that is not a number")
+    result = run_case("coupling_garbled.spice")
+    assert result.returncode != 0
+    assert total_of(result.stdout) is None
+
+
+def test_missing_hold_fails():
+    print("coupling: a netlist with no hold node")
+    result = run_case("coupling_no_hold.spice")
+    assert result.returncode != 0
+    assert total_of(result.stdout) is None
+
+
+def test_truncated_netlist_fails():
+    print("coupling: a netlist cut off before .ends")
+    result = run_case("coupling_truncated.spice")
+    assert result.returncode != 0
+    assert total_of(result.stdout) is None
+
+
+def test_missing_file_fails():
+    print("coupling: no netlist")
+    result = run_case("coupling_absent.spice")
+    assert result.returncode != 0
+    assert total_of(result.stdout) is None
