@@ -1,0 +1,28 @@
+# penbolo records outside CI
+
+RECORD_JOBS ?= 2
+RECORDS := $(BUILD)/records
+
+CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_high_rc
+
+.PHONY: crossings charge-samples-100 mismatch-corners
+
+# run each block's shortest bench once at the crossings of the ranges
+crossings: all
+	signoff sim benches/crossings.toml charge swing suppression comparator \
+		--corner $(CROSSING_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(RECORDS)/crossings
+
+# run the charge bench on 100 mismatch samples at typical
+charge-samples-100: all
+	signoff sim signoff/penbolo.toml charge --corner tt --samples 100 -j $(RECORD_JOBS) \
+		--out $(RECORDS)/charge-samples-100
+
+# Run the charge and residual benches on 10 mismatch samples at the slow and fast corners.
+# Both run even when the first misses a row, and the target then fails.
+mismatch-corners: all
+	status=0; \
+	signoff sim signoff/penbolo.toml charge --corner ss_cold,ff_hot --samples 10 -j $(RECORD_JOBS) \
+		--out $(RECORDS)/mismatch-corners-charge || status=1; \
+	signoff sim signoff/penbolo.toml residual --corner ss_cold,ff_hot --samples 10 -j $(RECORD_JOBS) \
+		--out $(RECORDS)/mismatch-corners-residual || status=1; \
+	exit $$status

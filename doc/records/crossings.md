@@ -1,0 +1,58 @@
+# Crossing runs
+
+The locked limits judge every row at three corners: tt, ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low passives). The specification's ranges also allow the crossings below, where process, supply, temperature and passives pull against each other. `make crossings` runs the shortest bench of each block once at each crossing, outside CI. Its configuration, `benches/crossings.toml`, includes `signoff/penbolo.toml` and adds the four corners. It sits outside `signoff/` because CI runs every configuration there. Runs land in `build/records/crossings`.
+
+| crossing | process | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_cold_low_rc | ss | 4.5 V | -20 C | low |
+| ff_hot_low_supply | ff | 4.5 V | 70 C | low |
+| ss_hot_low_supply | ss | 4.5 V | 70 C | high |
+| ff_cold_high_rc | ff | 5.5 V | -20 C | high |
+
+| block | bench | figures |
+|---|---|---|
+| readout unit | charge | error_pct at about 140 nA, the bolometer's own bias and 260 nA, with the charge at the column line and the follower's gain |
+| readout unit | swing | swing_v, inl_pct |
+| column reference | suppression | sink_min_na, sink_max_na |
+| column comparator | comparator | cmp_pos_ok, cmp_neg_ok, cmp_rail_ok, cmp_scan_ok, cmp_trip_mv, delays |
+
+The charge row carries mismatch samples, so `--samples 0` leaves it out of signoff's judgement. The tables give the charge error signed (the charge over 5 pC, less one), and compare its magnitude, the printed error_pct, with the specification's 3% limit. The comparator has no row of its own and is judged by its own checks (each `_ok` is 1 when met). Runs A and B simulate the schematic netlists of the three leaf cells. Run C simulates the readout unit extracted from its layout, with the column blocks on their schematics.
+
+## Run A: commit 9346d3e
+
+Schematics and bench levels of commit 9346d3e (sink legs of twelve triode devices, vsref 2.9 V, vnc 2.4 V), with this record's benches (charge at three bias levels, the shared bench lines, the reference MIMs). Command `make -f Makefile -f records.mk crossings` in a copy of that tree.
+
+| crossing | charge error at 140 nA / own / 260 nA | column charge, worst | follower gain | swing | INL | sink at code 0 / 1023 | comparator |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | +0.45 / +1.15 / +1.39% | +1.08% | 0.9970 | 1.724 V | 0.017% | 61.1 / 300.9 nA | all ok, trip -0.125 mV, 107 to 109 ns |
+| ff_hot_low_supply | -0.35 / +0.39 / +0.50% | -0.70% | 0.9965 | 1.721 V | 0.045% | 71.2 / 325.9 nA | all ok, trip -0.125 mV, 98 to 99 ns |
+| ss_hot_low_supply | **-1.16 / -2.20 / -3.61%** | -3.96% | 0.9964 | 1.347 V | **0.397%** | 50.5 / 312.3 nA | all ok, trip -0.125 mV, 121 to 124 ns |
+| ff_cold_high_rc | +0.08 / +0.60 / +0.74% | -0.46% | 0.9945 | 1.377 V | 0.018% | 83.7 / 292.6 nA | all ok, trip -0.375 mV, 81 ns |
+
+At ss_hot_low_supply the charge at 260 nA misses the 3% limit, and the INL is ten to twenty times that of the other crossings. The cause (the reference leg's triode stack saturating below the blind bolometer's current, which rails VBN and leaves every sink mirror in triode) and its fix are in the readout unit's design notes under "Sink legs out of headroom at slow process and 70 C". Every other row is met at every crossing.
+
+## Run B: working tree with the new sink legs
+
+The working tree on top of commit 9346d3e, before these changes were committed: sink legs of six triode devices with one W=4 L=20 mirror device in the unit and one W=5 L=20 in the column reference, vsref 2.8 V, vnc 2.2 V, and the same benches. Command `make -f Makefile -f records.mk crossings` in a copy of that tree.
+
+| crossing | charge error at 140 nA / own / 260 nA | column charge, worst | follower gain | swing | INL | sink at code 0 / 1023 | comparator |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | +0.46 / +1.17 / +1.42% | +1.11% | 0.9970 | 1.713 V | 0.021% | 90.5 / 284.4 nA | all ok, trip -0.125 mV, 107 to 109 ns |
+| ff_hot_low_supply | -0.27 / +0.85 / +1.16% | +0.80% | 0.9965 | 1.728 V | 0.015% | 107.7 / 302.1 nA | all ok, trip -0.125 mV, 98 to 99 ns |
+| ss_hot_low_supply | -0.18 / +0.86 / +1.20% | +0.84% | 0.9965 | 1.354 V | 0.013% | 92.0 / 309.6 nA | all ok, trip -0.125 mV, 121 to 124 ns |
+| ff_cold_high_rc | +0.05 / +0.61 / +0.68% | -0.51% | 0.9945 | 1.380 V | 0.017% | 103.6 / 280.9 nA | all ok, trip -0.375 mV, 81 ns |
+
+Every row is met at every crossing: charge errors of at most 1.42% against 3%, swing at least 1.354 V against 1.2 V, INL at most 0.021% against 1%, and the sink range from at most 107.7 nA to at least 280.9 nA against 140 and 260 nA. The narrowest margin is the sink at code 1023 at ff_cold_high_rc, 5.9 nA above the 275 nA that the design allows for the mirrored current with mismatch. The comparator passes its own checks at every crossing. The whole run took 1.2 minutes on two cores.
+
+## Run C: working tree with the drawn readout unit
+
+The same working tree as run B, later, with the unit's layout key in `signoff/penbolo.toml`, so signoff simulated the unit extracted (capacitance only) from the layout that `layout/readout_unit.tcl` then drew. The column reference and the comparator stayed schematic. This run did not check that layout's DRC or LVS. The block benches set `rshunt=1e16` by then, because without it the first operating points of the extracted unit did not converge at the cold crossings (readout unit design notes, "Operating point of the extracted unit at -20 C"); every operating point of this run converged. Command `make -f Makefile -f records.mk crossings` in a copy of that tree.
+
+| crossing | charge error at 140 nA / own / 260 nA | column charge, worst | follower gain | swing | INL | sink at code 0 / 1023 | comparator |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | -0.66 / +0.04 / +0.29% | -0.96% | 0.9970 | 1.699 V | 0.020% | 90.5 / 285.1 nA | all ok, trip -0.125 mV, 107 to 109 ns |
+| ff_hot_low_supply | -1.38 / -0.28 / +0.03% | -1.72% | 0.9965 | 1.722 V | 0.015% | 107.8 / 302.7 nA | all ok, trip -0.125 mV, 98 to 99 ns |
+| ss_hot_low_supply | -1.07 / -0.03 / +0.30% | -1.42% | 0.9964 | 1.389 V | 0.013% | 92.0 / 310.1 nA | all ok, trip -0.125 mV, 121 to 124 ns |
+| ff_cold_high_rc | -0.84 / -0.27 / -0.16% | -1.39% | 0.9945 | 1.373 V | 0.024% | 103.7 / 281.7 nA | all ok, trip -0.375 mV, 81 ns |
+
+Every row is met at every crossing. The extracted unit gives 0.8 to 1.1% less charge than run B's schematic at every bias level, and the same follower gain. The run took 1.2 minutes on two cores.
