@@ -3,7 +3,8 @@ Design review
 
 The channel plan was reviewed against the specification before design work started, by hand calculation from
 the kit's model cards and without simulation. A second review added two cases, which were then run on the
-schematic. Each finding below gives the case that fails, how serious it is, what the design does about it and
+schematic. A review of the layout plan added R10 and R13, and a review of the first delivery, run on cases
+outside the project's own set, added D1 to D5. Each finding below gives the case that fails, how serious it is, what the design does about it and
 the row or printed figure that shows it.
 
 .. list-table::
@@ -84,8 +85,7 @@ the row or printed figure that shows it.
      - The reference leg is a copy of the sink leg with its triode gate at a fixed mid-span level (vsref,
        2.9 V), so the sink follows a common change one for one near mid-span. The column load gets its own
        undegenerated diode, because the degenerated bias line sits too high for a low-saturation load.
-     - To come: a bench that moves the blind and pixel bolometers together after calibration, listed in
-       signoff/pending.
+     - Row drift, now at 140, 200 and 260 nA with ten mismatch samples (see D2).
    * - S2
      - In frames the hold capacitor is sampled while the sink is still collapsed from idle, and reset later
        restores the triode drop, which couples up to about 9 mV onto the hold node through the triode's
@@ -96,3 +96,63 @@ the row or printed figure that shows it.
        node at vrst while no bolometer is selected, so the sink never collapses between frames.
      - The main bench, which puts a 3 ms idle with no bolometer selected before each measured frame. Rows
        main_residual_typical and main_residual.
+   * - R10
+     - Once the unit is simulated from its extracted layout, its devices are renumbered, so benches that read
+       C_INT as a device of the unit lose their charge and residual figures at every corner. Under a layout
+       fault only nets labelled in the top cell can be probed.
+     - serious
+     - Every bench takes C_INT (and C_SUPP) at its corner and sample from a same-size kit MIM of its own,
+       with both plates on ground. The layout labels nint, nhold, ndiode and nsrc in the top cell.
+     - Every row of signoff/penbolo.toml, which simulates the extracted unit. The charge and residual benches
+       were run on it with ``signoff sim`` at tt before the layout key was committed.
+   * - R13
+     - nint, col, vsupp and the strobes move while the unit holds its trim. Each fF from nint onto nhold costs
+       about 1.9 % of the signal, and each fF from col or vsupp moves the sink by about 0.23 nA.
+     - serious
+     - nhold is shielded by vss metal and by C_SUPP's bottom plate. The sample gate's source and drain run on
+       li with their contacts set back, and a vss shield runs between vsupp and nhold. The extracted coupling
+       times swing onto nhold is 0.324 fC against a 0.5 fC budget.
+     - ``make coupling`` prints the extracted coupling net by net, with pytest cases. Rows frame_residual and
+       frame_charge, whose bench steps col and vsupp every 34.7 us while the unit integrates. The hold
+       bench's window opens before its line moves.
+   * - D1
+     - At ss, 70 C and 4.5 V the charge reaches 3.6 % at 260 nA and the INL 0.4 %. The reference leg's
+       twelve-device triode stack carries less than the blind bolometer's current there, so VBN rails and
+       every sink mirror drops into triode, and the sink's output conductance grows with the code.
+     - serious
+     - Six-device triode stacks in both legs (see D2), which leave the reference mirror 0.5 V above
+       saturation at that corner, and vnc at 2.2 V, which keeps every cascode 0.2 V above saturation.
+     - Rows charge_hot_low_supply, swing_hot_low_supply and inl_hot_low_supply at every corner. The charge
+       bench runs 140 nA, the bolometer's own bias and 260 nA. The crossing record.
+   * - D2
+     - A common 2.5 % fall of the blind and pixel bolometers leaves about 1 % of bias at 140 nA after
+       calibration, because the triode stack's incremental-to-DC resistance ratio (2.0 at 140 nA, 1.2 at
+       260 nA) sets how much of a VBN change each sink follows.
+     - serious
+     - One recorded attempt: triode stacks of six devices (half the voltage across them), one W=4 L=20 sink
+       mirror device, a reference mirror a quarter wider to centre the error on the range, vsref at 2.8 V.
+       The drift residual falls to at most 0.4 % over the corners and samples run, against 0.5 %. The
+       analysis and the attempt are in the design notes.
+     - Row drift at 140, 200 and 260 nA with ten mismatch samples at tt, and the mismatch record at ss_cold
+       and ff_hot.
+   * - D3
+     - Fixed Norton offsets put the main bench's bolometers at 134 to 251 nA at ss_cold and 150 to 268 nA at
+       ff_hot, so one end of the range goes untested at each extreme.
+     - moderate
+     - The main bench selects each bolometer alone in its settle time and holds the offset that makes it
+       carry exactly 140, 180, 220 or 260 nA at that corner and sample.
+     - The main bench prints the four biases, and its post script fails when one is more than 0.5 nA off.
+   * - D4
+     - The cascoded diodes are local loops, and the benches use Gear because the trapezoidal rule rang on
+       the mirror. Whether the ringing is real was not shown.
+     - moderate
+     - Loop gains by double injection give 83 degrees of phase margin or more at every corner, and the
+       trapezoidal ringing follows the time step, so it is numerical. No damping is added.
+     - The diode-loop design note with its scratch runs.
+   * - D5
+     - The charge rows take the integration node's step, so the follower's gain and offset and the charge
+       at the column line are not reported.
+     - moderate
+     - The main and charge benches print the column-line charge and the follower's gain beside each charge
+       figure.
+     - Benches main and charge, whose printed figures include follower_gain.

@@ -92,3 +92,16 @@ The same bench with `rshunt=1e16` added to the `[spice]` options of a scratch co
 |---|---|---|
 | ss_cold | 0.030 to 0.145% | 0.222 to 0.353% |
 | ff_hot | 0.022 to 0.115% | 0.271 to 0.415% |
+
+## All three targets on commit d16a762
+
+Commit d16a762 in a clean clone, with the unit extracted from its layout and `rshunt=1e16` in the configuration's simulator options. Command `make RECORD_JOBS=6 crossings charge-samples-100 mismatch-corners`, 5.2 minutes on six cores for the three targets.
+
+| target | row | worst | over |
+|---|---|---|---|
+| charge-samples-100 | charge | 1.43% (tt sample 45) | 300 values, three bias levels of 100 samples |
+| mismatch-corners | charge | 2.04% (ff_hot sample 2) | 60 values |
+| mismatch-corners | residual | 0.145% (ss_cold sample 8) | 20 values |
+| mismatch-corners | drift | 0.415% (ff_hot sample 8) | 20 values |
+
+The charge figures are the extracted unit's of the tables above. The residual on the extracted unit ran 0.030 to 0.145% at ss_cold and 0.022 to 0.115% at ff_hot, and the drift 0.222 to 0.353% at ss_cold and 0.271 to 0.415% at ff_hot. The limits are 3% for the charge and 0.5% for the residual and the drift. Before `rshunt` was set, the first operating point of the extracted unit did not converge at -20 C and every ss_cold sample of the residual bench missed, at about 3%.
