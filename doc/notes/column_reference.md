@@ -1,13 +1,13 @@
 # Column reference
 
-The column reference sets the sink bias line vbn and the column load of one column. A blind bolometer hangs from a replica of the unit's injection device, so it sits at a pixel's voltage and its current follows the substrate temperature. A cascoded PMOS mirror copies that current twice. The first copy runs down a diode-connected replica of the unit's sink leg, whose triode gates sit at vsref (mid-span), and the cascode's drain is vbn. The second copy biases an undegenerated NMOS diode (nbl), and five copies of that diode load the column line with about 1 uA.
+The column reference sets the sink bias line vbn and the column load of one column. A blind bolometer hangs from a replica of the unit's injection device, so it sits at a pixel's voltage and its current follows the substrate temperature. A cascoded PMOS mirror copies that current twice. The first copy runs down a diode-connected copy of the unit's sink leg, whose triode gates sit at vsref, and the cascode's drain is vbn. The second copy biases an undegenerated NMOS diode (nbl), and five copies of that diode load the column line with about 1 uA.
 
 | port | function |
 |---|---|
 | vdd, vss | 5 V supply and ground |
 | vinj | injection gate level, the same as the units' |
 | vpc, vnc | PMOS and NMOS cascode gate levels (vpc referred to vdd) |
-| vsref | triode gate level of the reference leg, 2.9 V |
+| vsref | triode gate level of the reference leg, 2.8 V |
 | blind | blind bolometer terminal |
 | vbn | sink gate bias line of the column |
 | col | column line, follower load |
@@ -19,7 +19,7 @@ The column reference sets the sink bias line vbn and the column load of one colu
 | injection replica | W=4 L=1 | the unit's device, so the blind bolometer sees a pixel's voltage |
 | PMOS mirror, three branches | 2 x W=3 L=20 in series | the unit mirror's W/L, so overdrive and Vds follow supply and temperature alike (0.44 V and 0.60 V here, 0.43 V and 0.60 V in the unit at tt) |
 | PMOS cascodes | W=2 L=4 | as in the unit, about 0.15 V saturation |
-| reference leg | cascode W=2 L=4, mirror 2 x W=2 L=20, triode 12 x W=0.42 L=20 | the sink leg of the unit, device for device |
+| reference leg | cascode W=2 L=4, mirror W=5 L=20, triode 6 x W=0.42 L=20 | the unit's sink leg, with a mirror a quarter wider so that a common drift leaves an error centred on the 140 to 260 nA range (see the drift note) |
 | load diode | W=4 L=8 | weak inversion at 200 nA, no degeneration |
 | column load | 5 x W=4 L=8 | 1 uA, saturated from about 0.15 V |
 
@@ -27,19 +27,19 @@ Mismatch of the reference is common to the column and is trimmed out by the VSup
 
 ## Operating point
 
-These figures come from plain ngspice operating points of the schematic netlist with the bench levels (vinj 3.4 V), a 10 MOhm blind bolometer, 28 pF on vbn and the column line held at 1.5 V.
+These figures come from plain ngspice operating points of the schematic netlist with the bench levels (vinj 3.4 V), a 10 MOhm blind bolometer, 28 pF on vbn and the column line held at 1.5 V. The vbn and triode columns were run again on commit 0b96e68, with the six-device leg at vsref 2.8 V and vnc 2.2 V; the load columns come from the first delivery, whose load branch is unchanged.
 
 | corner | blind bolometer | vbn | triode drop | column load at 0.6 V | at 0.15 V |
 |---|---|---|---|---|---|
-| tt, 5.0 V, 27 C | 2.106 V, 211 nA | 2.185 V | 0.80 V | 1.052 uA | 0.987 uA |
-| ss_cold, 4.5 V, -20 C | 2.022 V, 202 nA | 2.076 V | 0.68 V | 1.007 uA | 0.953 uA |
-| ff_hot, 5.5 V, 70 C | 2.185 V, 219 nA | 2.282 V | 0.90 V | 1.099 uA | 1.021 uA |
+| tt, 5.0 V, 27 C | 2.106 V, 211 nA | 1.398 V | 0.35 V | 1.052 uA | 0.987 uA |
+| ss_cold, 4.5 V, -20 C | 2.022 V, 202 nA | 1.406 V | 0.31 V | 1.007 uA | 0.953 uA |
+| ff_hot, 5.5 V, 70 C | 2.185 V, 219 nA | 1.385 V | 0.39 V | 1.099 uA | 1.021 uA |
 
 The load current rises by 1.9% from 0.6 V to 2.9 V on the column line at tt. The cell draws 0.63 uA from vdd besides the column load.
 
 With the readout unit's schematic in the same run (bol1 selected, reset closed at vrst, sample switch closed at VSupp = vsref), the net current into the integration node stayed between 1.83% and 2.15% of bias from 4.5 to 5.5 V and from -20 to 70 C at tt. The unit's mirror ratio, about 1.02 when this was run (1.032 now), accounts for the 2%.
 
-In the reference leg the upper mirror device runs with Vds of 0.23 V against a saturation voltage of 0.23 V at ff_hot (0.28 V against 0.20 V at tt). The unit's sink has the same devices at the same levels, so the copy stays exact, but that margin is set by vnc.
+With vnc at 2.2 V the reference leg's cascode and mirror device stay at least 0.2 V above their saturation voltages at the three corners and the four crossings (see the readout unit's note on headroom at slow process and 70 C). That margin is set by vnc.
 
 ## Start-up
 

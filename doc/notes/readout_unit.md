@@ -27,7 +27,7 @@ Benches probe the inner nets nint, nhold, ndiode (mirror gate) and nsrc (top of 
 | mirror input | 4 x W=6 L=20 in series | 480 um2, 0.43 V of overdrive at 215 nA, gm/I of 4.6 /V, so 12 mV um of threshold mismatch gives 1.06% of ratio at 3 sigma |
 | mirror output | 4 x W=6.19 L=20 in series | ratio 1.032, set with the main and charge benches at the three corners once the estimated wire loads were in |
 | PMOS cascodes | W=4 L=8 | about 0.2 V saturation voltage, long enough to keep impact ionization out of the output current |
-| sink leg | cascode W=2 L=4, mirror 2 x W=2 L=20, triode 12 x W=0.42 L=20 | fixed for the channel |
+| sink leg | cascode W=2 L=4, mirror W=4 L=20, triode 6 x W=0.42 L=20 | about 0.35 V across the triode stack, so a common drift is followed alike over the code (see the drift note); the mirror keeps the old 80 um2 of gate on the column's VBN line |
 | C_SUPP | MIM 22.4 x 22.4 um | 1.02 pF at tt |
 | sample gate | NMOS and PMOS W=0.42 L=0.5 | equal overlap, so the strobe edges nearly cancel on nhold |
 | C_INT | MIM 40.6 x 40.6 um | 3.32 pF at tt, 3.72 pF at ss_cold, 2.94 pF at ff_hot |
@@ -48,7 +48,7 @@ The unit sets three values of the bench levels.
 
 ## Operating point
 
-These figures come from plain ngspice operating points of the schematic netlists of the unit and the column reference, with bol1 selected, VSupp at 2.9 V and nint forced.
+These figures come from plain ngspice operating points of the schematic netlists of the unit and the column reference, with bol1 selected, VSupp at 2.9 V and nint forced, made in the first delivery with the twelve-device sink legs. With the six-device legs VBN sits at 1.40 V (tt), 1.41 V (ss_cold) and 1.39 V (ff_hot); the other columns were not run again.
 
 | corner | bolometer | mirror ratio | ndiode | VBN | col at nint 1.4 V / 3.9 V |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The ten mismatch samples of the charge bench at tt gave 0.02% to 0.72%. The stee
 
 **Slow code sweep.** A DC sweep over 1024 codes fell back to gmin stepping at every code and took 1.5 minutes. Fix: the suppression bench ramps VSupp over 20 ms instead, which moves the sink by under 0.02 nA from its DC value and runs in 3 s.
 
-**Ringing under the trapezoidal rule.** With the trapezoidal rule, the net current rang by 20 nA around its value at a 200 ns time step, from the mirror's diode node. Gear integration and a 20 ns step both remove it, so the benches integrate with Gear.
+**Ringing under the trapezoidal rule.** With the trapezoidal rule, the net current rang by 20 nA around its value at a 200 ns time step. The diode-loop note shows that the ringing is numerical, on the stiff injection nodes, and that every diode loop has 83 degrees of phase margin or more. Gear integration removes it, so the benches integrate with Gear.
 
 **Bolometer voltage at ss_cold.** With vinj at 3.3 V the bolometer sat at 1.94 V at ss_cold. Fix: vinj at 3.4 V.
 
