@@ -29,50 +29,76 @@ voltage VSupp, removes each bolometer's own share.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/penbolo.toml` of commit 9a989bc on the schematic
-netlists of the three leaf cells, with estimated wire loads and no extracted layout. Worst values over the
-corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low passives); rows
-with samples take ten fixed-seed mismatch samples at tt.
+Every figure below comes from one `.ci/run` of commit ae2a595 in a clean clone (2 min 15 s on 8 cores, 12.9
+CPU-minutes for the whole sign-off). The readout unit is simulated from its extracted layout (capacitance only),
+and the column reference and the comparator from their schematics. Worst values over the corners tt (5.0 V, 27 C),
+ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low passives). Rows marked "10 samples" take ten
+fixed-seed mismatch samples at tt, and the rows below them hold the same figure nominal at each corner.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual bias error after the channel's own calibration | at most 0.5 % | 0.127 % | 0.098 % | 0.054 % | main |
-| integrated charge error, 5 nA for 1 ms | at most 3 % | 0.55 % | 0.93 % | 1.23 % | main |
-| output swing at the follower | at least 1.2 V | 1.554 V | 1.358 V | 1.712 V | swing |
-| INL over that swing | at most 1 % | 0.022 % | 0.007 % | 0.010 % | swing |
-| sink at code 0 | at most 140 nA | 65.9 nA | 61.1 nA | 71.2 nA | suppression |
-| sink at code 1023 | at least 260 nA | 314.6 nA | 300.9 nA | 326.4 nA | suppression |
-| residual at 140, 200 and 260 nA, transistor-level search | at most 0.5 % | 0.117 %, 0.159 % over 10 samples | 0.191 % | 0.067 % | residual |
-| sink change over 2 ms of hold at 70 C | at most 0.2 % | 0.0077 % | 0.0013 % | 0.0016 % | hold |
-| integrated charge error, block bench | at most 3 % | 0.76 % over 10 samples | | | charge |
-| channel power at 5.0 V | at most 30 uW | 11.3 uW | | | power |
-| residual after a common 2.5 % bolometer drift | at most 0.5 % | 0.202 % | 0.051 % | 0.425 % | residual |
-| input-referred noise over 1 ms, an estimate from .noise (stretch) | at most 50 pA rms | 10.3 pA | 9.2 pA | 11.4 pA | noise |
+| residual bias error after the channel's own calibration | at most 0.5 % | 0.148 % | 0.041 % | 0.100 % | main |
+| integrated charge error, 5 nA for 1 ms | at most 3 % | 0.91 % | 0.63 % | 1.65 % | main |
+| output swing at the follower | at least 1.2 V | 1.546 V | 1.348 V | 1.713 V | swing |
+| INL over that swing | at most 1 % | 0.031 % | 0.008 % | 0.041 % | swing |
+| sink at code 0 | at most 140 nA | 99.3 nA | 90.5 nA | 108.0 nA | suppression |
+| sink at code 1023 | at least 260 nA | 294.8 nA | 285.1 nA | 303.7 nA | suppression |
+| residual at 140, 200 and 260 nA, transistor-level search | at most 0.5 % | 0.129 % over 10 samples | | | residual |
+| the same, nominal | at most 0.5 % | 0.143 % | 0.070 % | 0.052 % | residual |
+| sink change over 2 ms of hold at 70 C | at most 0.2 % | 0.0037 % | 0.0042 % | 0.0039 % | hold |
+| charge error at 140 nA, own bias and 260 nA | at most 3 % | 1.36 % over 10 samples | | | charge |
+| the same, nominal | at most 3 % | 0.90 % | 0.63 % | 1.63 % | charge |
+| the same at 70 C on 4.5 V | at most 3 % | 1.21 % | 1.07 % | 1.38 % | charge |
+| swing and INL at 70 C on 4.5 V | at least 1.2 V, at most 1 % | 1.518 V, 0.011 % | 1.389 V, 0.013 % | 1.722 V, 0.015 % | swing |
+| channel power at 5.0 V | at most 30 uW | 11.2 uW | | | power |
+| residual after a common 2.5 % bolometer drift, at 140, 200 and 260 nA | at most 0.5 % | 0.356 % over 10 samples | | | residual |
+| the same, nominal | at most 0.5 % | 0.364 % | 0.245 % | 0.278 % | residual |
+| residual of a dark frame with moving column and VSupp lines | at most 0.5 % | 0.013 % | 0.007 % | 0.049 % | frame |
+| charge error with moving column and VSupp lines | at most 3 % | 0.02 % | 0.45 % | 0.80 % | frame |
+| input-referred noise over 1 ms, an estimate from .noise (stretch) | at most 50 pA rms | 10.0 pA | 9.3 pA | 10.8 pA | noise |
 
-The main bench calibrates four bolometers of about 140, 180, 220 and 260 nA with the channel's own loop
-(follower, CDS, comparator, search logic in d_cosim and the bench VSupp source through 20 kOhm), then integrates
-a dark and a 5 nA frame of 1 ms for each, each after 3 ms of idle. It takes 1 min 57 s at tt on one core, and
-the whole CI run of that commit took 5 min 0 s on 8 cores (29 CPU-minutes).
+The unit's own configuration, `signoff/readout_unit.toml`, signs off the drawn unit (SIGNOFF PASS in the same
+run): no DRC error in KLayout's deck or Magic's full rules, an LVS match of 55 devices and 20 ports, 100.0 um x
+99.9 um, and its mirror ratio of 1.029 to 1.030 over the corners against the project's window of 1.02 to 1.045.
+The extracted coupling onto the hold node times each net's swing adds up to 0.324 fC against a budget of 0.5 fC
+(`make coupling`). The planted faults of both configurations are caught: the column load drawn short (power) and
+the follower drawn without its deep n-well (LVS).
+
+The main bench calibrates four bolometers at 140, 180, 220 and 260 nA, set at each corner from the bolometer's own
+voltage, with the channel's own loop (follower, CDS, comparator, search logic in d_cosim and the bench VSupp
+source through 20 kOhm). It then integrates a dark and a 5 nA frame of 1 ms for each, each after 3 ms of idle,
+and prints the charge at the column line and the follower's gain (0.994 to 0.997) beside each charge figure. It
+takes 50 s at tt on one core.
 
 The residual row of the specification asks for codes found by a search on the fitted model. Until that model
-exists, its bench takes its codes from a floor search on the transistors. The drift row is the project's own.
-The model, logic and flow rows are not built yet and stand in `signoff/pending`, with the other open items.
+exists, its bench takes its codes from a floor search on the transistors. The drift, frame, corner and 70 C rows
+are the project's own. Records too long for CI are make targets, outside CI, with their results in doc/records/:
+`make crossings` (each block's shortest bench at four crossings of process, supply, temperature and passives),
+`make charge-samples-100` (worst 1.43 %) and `make mismatch-corners` (ten samples at ss_cold and ff_hot, worst
+charge 2.04 %, residual 0.145 %, drift 0.415 %). The model, logic and flow rows are not built yet and stand in
+`signoff/pending`, with the other open items.
 
 ## Using it
 
-You need the tools of the machine image: ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog,
-Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+You need the tools of the machine image: ngspice 45 with XSPICE and its Icarus bridge, xschem, Magic, Netgen,
+KLayout, Icarus Verilog, Python 3 with numpy, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
-Run the whole channel at typical (netlists, logic and strobes are built first):
+Run the whole channel at typical (netlists, layout, logic and strobes are built first):
 
     make main
 
-Run the tests of the project's measurement code:
+Run the tests of the project's measurement code (it installs pytest first):
 
     make test
 
-`make signoff` runs every check of `signoff/penbolo.toml` at every corner. Items that are not met or not built
+Draw the readout unit into build/layout/, or print the extracted coupling onto its hold node:
+
+    make layout
+    make coupling
+
+`make signoff` runs every check of `signoff/penbolo.toml` at every corner, and `signoff run
+signoff/readout_unit.toml` signs off the drawn unit alone. Items that are not met or not built
 yet are listed in `signoff/pending`, each with its reason.
 
 ## Layout of the repository
@@ -80,9 +106,10 @@ yet are listed in `signoff/pending`, each with its reason.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: readout_unit, column_reference, column_comparator |
+| layout/ | readout_unit.tcl, the Magic script of the unit, and its coupling and plot scripts |
 | spice/ | channel.spice, the level above the leaf cells |
 | rtl/ | penbolo_search.sv, the VSupp search logic |
 | benches/ | ngspice decks, bench levels in lib/, post scripts and the main bench's strobe writer in post/ |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest cases of the measurement code, with inputs in cases/ and planted faults in faults/ |
-| doc/ | datasheet, design review, design notes |
+| doc/ | design review, design notes, records of the runs outside CI, the layout plot |
