@@ -8,19 +8,26 @@ from main import load_scalar, worst
 FRAME = 1e-3
 
 
+def load_table(path, header, what):
+    """Read rows of numbers under a named header; keep bias in nA, code and frame step in V."""
+    with open(path, encoding="ascii") as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if names != header or not rows:
+        raise ValueError(f"{path}: no {what} under the expected header")
+    table = []
+    for row in rows:
+        if len(row) != len(header):
+            raise ValueError(f"{path}: bad row {row!r}")
+        fields = dict(zip(header, row))
+        table.append({"bias_na": float(fields["bias_na"]), "code": int(fields["code"]),
+                      "step_v": float(fields["step_v"])})
+    return table
+
+
 def load_levels(path):
     """Read the bias level rows the deck wrote: offset, bias in nA, code, frame step in V."""
-    with open(path, encoding="ascii") as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if header != ["offset_na", "bias_na", "code", "step_v"] or not rows:
-        raise ValueError(f"{path}: no bias levels under the expected header")
-    levels = []
-    for row in rows:
-        if len(row) != 4:
-            raise ValueError(f"{path}: bad row {row!r}")
-        levels.append({"bias_na": float(row[1]), "code": int(row[2]), "step_v": float(row[3])})
-    return levels
+    return load_table(path, ["offset_na", "bias_na", "code", "step_v"], "bias levels")
 
 
 def errors_pct(levels, cint):
@@ -36,17 +43,7 @@ def errors_pct(levels, cint):
 
 def load_drift(path):
     """Read the drift rows the deck wrote: bias in nA, code, frame step in V, one per level."""
-    with open(path, encoding="ascii") as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if header != ["bias_na", "code", "step_v"] or not rows:
-        raise ValueError(f"{path}: no drift rows under the expected header")
-    drifts = []
-    for row in rows:
-        if len(row) != 3:
-            raise ValueError(f"{path}: bad row {row!r}")
-        drifts.append({"bias_na": float(row[0]), "code": int(row[1]), "step_v": float(row[2])})
-    return drifts
+    return load_table(path, ["bias_na", "code", "step_v"], "drift rows")
 
 
 def main(folder):
