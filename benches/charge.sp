@@ -44,7 +44,7 @@ rsupp_src vsupp_s vsupp 20k
 
 * Lower gmin from its default of 1e-12 S, which would leak 3 pA from the
 * hold node, far more than the kit's junction models give. Integrate with
-* Gear, since the trapezoidal rule rings on the mirror's diode node.
+* Gear, since the trapezoidal rule rings numerically on the stiff injection nodes.
 * Tie every node to ground through 1e16 Ohm. Without that path the first
 * operating point of the extracted unit does not converge at -20 C, and a
 * failed one silently starts the transient from a wrong state. It leaks at

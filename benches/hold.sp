@@ -33,7 +33,7 @@ rsupp_src vsupp_s vsupp 20k
 * Lower gmin from its default of 1e-12 S. ngspice puts gmin across every
 * junction, which at 1 pA/V would leak 3 pA from the hold node, a hundred
 * times what the kit's junction and GIDL models give at 70 C. Integrate
-* with Gear, since the trapezoidal rule rings on the mirror's diode node.
+* with Gear, since the trapezoidal rule rings numerically on the stiff injection nodes.
 * Tie every node to ground through 1e16 Ohm. Without that path the first
 * operating point of the extracted unit does not converge at -20 C, and a
 * failed one silently starts the transient from a wrong state. It leaks at

@@ -31,8 +31,8 @@ rrsel_strobe rsel_s rsel 500
 vsupp_src vsupp_s 0 dc 1.8 pwl(0 1.8 100u 1.8 20.1m 4.0)
 rsupp_src vsupp_s vsupp 20k
 
-* Integrate with Gear, since the trapezoidal rule rings on the mirror's
-* diode node.
+* Integrate with Gear, since the trapezoidal rule rings numerically on the
+* stiff injection nodes.
 * Tie every node to ground through 1e16 Ohm. Without that path the first
 * operating point of the extracted unit does not converge at -20 C, and a
 * failed one silently starts the transient from a wrong state. It leaks at
