@@ -131,10 +131,11 @@ the row or printed figure that shows it.
      - serious
      - One recorded attempt: triode stacks of six devices (half the voltage across them), one W=4 L=20 sink
        mirror device, a reference mirror a quarter wider to centre the error on the range, vsref at 2.8 V.
-       The drift residual falls to at most 0.4 % over the corners and samples run, against 0.5 %. The
-       analysis and the attempt are in the design notes.
-     - Row drift at 140, 200 and 260 nA with ten mismatch samples at tt, and the mismatch record at ss_cold
-       and ff_hot.
+       On the extracted unit the drift residual is at most 0.364 % in the CI run of commit ae2a595 and
+       0.415 % in the mismatch record at ff_hot, against 0.5 %. The analysis and the attempt are in the
+       design notes.
+     - Row drift at 140, 200 and 260 nA with ten mismatch samples at tt, row drift_corners nominal at every
+       corner, and the mismatch record at ss_cold and ff_hot.
    * - D3
      - Fixed Norton offsets put the main bench's bolometers at 134 to 251 nA at ss_cold and 150 to 268 nA at
        ff_hot, so one end of the range goes untested at each extreme.

@@ -62,4 +62,4 @@ The trapezoidal run at 200 ns at tt shows where it sits. Every node of the selec
 
 The ringing is numerical. Every loop has a phase margin of 83 deg or more at every corner, the converged step response has no overshoot, and the ringing follows the time step rather than any time constant of the circuit. None of the loops needs a damping device. Gear at 200 ns and at 1 us agrees with the 2 ns reference within 3 pA once the mirror has settled, so the benches keep Gear.
 
-These runs were scratch decks outside the repository, in plain ngspice with signoff's model header for each corner, on the schematic netlists of the readout unit and the column reference with the sink leg of one W=4 L=20 mirror device over six triode devices. No extracted layout was simulated. vnc has since moved from 2.4 V to 2.2 V, which moves the reference leg's cascode node, and the loops were not run again at that level.
+These runs were scratch decks outside the repository, in plain ngspice with signoff's model header for each corner, on the working tree on top of commit 9346d3e (the sink legs later committed as f204838), with the schematic netlists of the readout unit and the column reference with the sink leg of one W=4 L=20 mirror device over six triode devices. No extracted layout was simulated. vnc has since moved from 2.4 V to 2.2 V, which moves the reference leg's cascode node, and the loops were not run again at that level.

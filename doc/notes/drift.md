@@ -25,7 +25,7 @@ The built sizes:
 
 The reference mirror is a quarter wider than the unit's. That shifts the reference's gm/I so the drift error is centred on the range (about -0.25% at 140 nA and +0.26% at 260 nA in the scratch sweep) instead of lying at -0.33% and +0.16%, because the floor search adds up to one code of positive residual at the 140 nA end. The sink mirror keeps the old gate area (80 um2), so the column's VBN line carries the same load. A wider mirror (2 x W=10 L=20) was tried first and left the ff_hot residual at -0.25%, since its gate charge kicked VBN at every sample.
 
-Residual bench, schematic, nominal (`signoff sim signoff/penbolo.toml residual --corner tt,ss_cold,ff_hot --samples 0`):
+Residual bench on the schematic of the unit and the reference, nominal (`signoff sim signoff/penbolo.toml residual --corner tt,ss_cold,ff_hot --samples 0`), on the working tree on top of commit 9346d3e whose sink legs were then committed as f204838:
 
 | corner | drift at 140 / 200 / 260 nA | drift_pct | error_pct | sink at code 0 / 1023 |
 |---|---|---|---|---|
@@ -33,4 +33,6 @@ Residual bench, schematic, nominal (`signoff sim signoff/penbolo.toml residual -
 | ss_cold | +0.19 / -0.01 / -0.25% | 0.247 | 0.085 | 90.5 / 284.4 nA |
 | ff_hot | +0.37 / -0.05 / -0.26% | 0.373 | 0.096 | 107.9 / 303.2 nA |
 
-The same bench with ten mismatch samples at tt gave drift_pct 0.258 to 0.378% (`signoff sim signoff/penbolo.toml residual --corner tt`). Before the change, the review of the first delivery measured about 1% at 140 nA at every corner. The row is met on the schematic at all three corners, with less margin at ff_hot. The crossing and mismatch records in doc/records/ give the other corners.
+The same bench with ten mismatch samples at tt gave drift_pct 0.258 to 0.378% on that tree (`signoff sim signoff/penbolo.toml residual --corner tt`). Before the change, the review of the first delivery measured about 1% at 140 nA at every corner.
+
+On the extracted unit, the CI run of commit ae2a595 (`.ci/run` in a clean clone) gave drift_pct 0.248 to 0.356% over ten samples at tt, and 0.364% (tt), 0.245% (ss_cold) and 0.278% (ff_hot) nominal. The mismatch record of commit d16a762 (doc/records/mismatch.md) gave at most 0.353% at ss_cold and 0.415% at ff_hot over ten samples each. The row is met everywhere it was run, with the least margin at ff_hot.

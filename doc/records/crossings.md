@@ -59,6 +59,6 @@ Every row is met at every crossing. The extracted unit gives 0.8 to 1.1% less ch
 
 ## Run D: commit d16a762
 
-Commit d16a762 in a clean clone, with the unit extracted from its layout and the column blocks on their schematics, and with the row charge_crossing added to `benches/crossings.toml`. The configuration's own charge row carries mismatch samples, which `--samples 0` leaves out, and its rows at 70 C on 4.5 V would otherwise be the only charge runs at the crossings. Command `make RECORD_JOBS=6 crossings`, 47 s on six cores. The run also repeats the rows at 70 C on 4.5 V at each crossing's process and passives.
+Commit d16a762 in a clean clone, with the unit extracted from its layout and the column blocks on their schematics. The configuration's own charge row carries mismatch samples, which `--samples 0` leaves out, so this run added a nominal charge row to `benches/crossings.toml`. That row has since been dropped, because the row charge_corners of `signoff/penbolo.toml` (commit ae2a595) runs the same bench nominal at every corner, the crossings included. Command `make RECORD_JOBS=6 crossings`, 47 s on six cores. The run also repeats the rows at 70 C on 4.5 V at each crossing's process and passives.
 
 Every figure of run C's table came out the same to the digits printed there, and every row is met at every crossing: the worst charge error is 1.38% (ff_hot_low_supply, 140 nA), the lowest swing 1.373 V, the largest INL 0.024%, and the sink range at most 107.8 nA at code 0 and at least 281.7 nA at code 1023. The comparator passes its own checks at every crossing.
