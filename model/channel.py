@@ -1,0 +1,61 @@
+"""Run the search logic on the channel model in Icarus, with a fitted parameter file."""
+
+import os
+import subprocess
+
+import spice
+
+SOURCES = ["rtl/penbolo_search.sv", "model/penbolo_channel.sv", "model/penbolo_trim_tb.sv"]
+LEVEL_FIELDS = ["bias_a", "code", "net_a", "dark_col_v", "lit_col_v", "dark_int_v", "lit_int_v"]
+
+
+class ModelError(RuntimeError):
+    """A model run that failed or printed nothing to read."""
+
+
+def compile_bench(folder):
+    """Compile the search logic, the model and its search bench into folder."""
+    vvp = os.path.join(folder, "trim.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", vvp]
+                            + [os.path.join(spice.ROOT, source) for source in SOURCES],
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0 or result.stderr.strip():
+        raise ModelError(f"iverilog: {result.stderr.strip() or result.returncode}")
+    return vvp
+
+
+def parse_levels(text):
+    """The `level` lines of the search bench, one dict per bias level."""
+    levels = []
+    for line in text.splitlines():
+        if not line.startswith("level "):
+            continue
+        fields = line.split()[1:]
+        if len(fields) != len(LEVEL_FIELDS):
+            raise ModelError(f"unreadable model line: {line!r}")
+        row = dict(zip(LEVEL_FIELDS, (float(field) for field in fields)))
+        row["code"] = int(row["code"])
+        levels.append(row)
+    return levels
+
+
+def search(folder, params, biases, cmp_offset=None):
+    """Search the code at each bias on the model; return the bench's rows, one per bias."""
+    vvp = compile_bench(folder)
+    levels_path = os.path.join(folder, "model_levels.txt")
+    with open(levels_path, "w", encoding="ascii") as handle:
+        handle.write("# bias levels given to the model, A\n")
+        for bias in biases:
+            handle.write(f"{bias:.9e}\n")
+    command = ["vvp", "-n", vvp, f"+params={params}", f"+levels={levels_path}"]
+    if cmp_offset is not None:
+        command.append(f"+cmp_offset={cmp_offset}")
+    result = subprocess.run(command, capture_output=True, text=True, check=False, cwd=folder)
+    with open(os.path.join(folder, "model_search.log"), "w", encoding="ascii") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"the model's search failed; see {folder}/model_search.log")
+    rows = parse_levels(result.stdout)
+    if len(rows) != len(biases):
+        raise ModelError(f"the model's search gave {len(rows)} levels for {len(biases)} biases")
+    return rows
