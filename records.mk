@@ -5,7 +5,7 @@ RECORDS := $(BUILD)/records
 
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_high_rc
 
-.PHONY: crossings charge-samples-100 mismatch-corners
+.PHONY: crossings charge-samples-100 mismatch-corners model-records
 
 # run each block's shortest bench once at the crossings of the ranges
 crossings: all
@@ -26,3 +26,10 @@ mismatch-corners: all
 	signoff sim signoff/penbolo.toml residual --corner ss_cold,ff_hot --samples 10 -j $(RECORD_JOBS) \
 		--out $(RECORDS)/mismatch-corners-residual || status=1; \
 	exit $$status
+
+# Fit the model at each corner with the model bench, then search every bias from 130 to 270 nA
+# in 1 nA steps and take the transfer from 0 to 5 nA on the model: doc/records/model_*.csv.
+model-records: all
+	signoff sim signoff/penbolo.toml model --corner tt,ss_cold,ff_hot --samples 0 -j $(RECORD_JOBS) \
+		--out $(RECORDS)/model-fit
+	$(PYTHON) model/records.py $(RECORDS)/model-fit doc/records

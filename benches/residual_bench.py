@@ -4,7 +4,7 @@ Fits the model at this corner and mismatch sample, gives it the mirror output cu
 transistors carry at 140, 200 and 260 nA (one operating point each, with this sample and its
 Norton source), runs the search logic on it in Icarus, applies each code found on the
 transistors and reads the residual as the reset level's current with the integration node held.
-Also reads the code plus 5 (the reading must follow the trim slope) and the residual after the
+Also reads the code plus 5 (minus 5 near the top; the reading must follow the trim slope) and the residual after the
 blind and pixel bolometers fall 2.5 % together.
 
     python3 benches/residual_bench.py     (in a signoff command run: $SIGNOFF_DIR and the rest)
@@ -48,11 +48,13 @@ def check_bias(given, carried):
 
 
 def check_slope(found, step, sink):
-    """Code plus 5 must lower the residual by the sink table's rise over those codes, within 5%."""
+    """Five codes away the residual must move by the sink table's change over them, within 5%."""
+    if abs(step["code"] - found["code"]) != STEP_CODES:
+        raise ValueError(f"the slope check ran code {step['code']} against {found['code']}")
     expected = -(sink[step["code"]] - sink[found["code"]])
     moved = step["residual_a"] - found["residual_a"]
-    if expected >= 0 or abs(moved - expected) > SLOPE_TOLERANCE * abs(expected):
-        raise ValueError(f"code {found['code']} plus {STEP_CODES} moved the residual by "
+    if expected == 0 or abs(moved - expected) > SLOPE_TOLERANCE * abs(expected):
+        raise ValueError(f"code {step['code']} against {found['code']} moved the residual by "
                          f"{moved * 1e9:+.3f} nA where the trim slope gives {expected * 1e9:+.3f} nA")
     return moved / expected
 
@@ -100,7 +102,7 @@ def main():
         print(f"bias {bias * 1e9:.2f} nA given to the model (mirror output {mirror * 1e9:.2f} nA), "
               f"{found['bias_a'] * 1e9:.2f} nA on the transistors; code {found['code']}, "
               f"residual {found['residual_a'] * 1e9:+.3f} nA ({errors[-1]:+.3f} %), model "
-              f"{model['net_a'] * 1e9:+.3f} nA; code plus {STEP_CODES} moves it {ratio:.3f} of the trim slope; "
+              f"{model['net_a'] * 1e9:+.3f} nA; code {cases['step']['code']} moves it {ratio:.3f} of the trim slope; "
               f"after the drift {cases['drift']['bias_a'] * 1e9:.2f} nA, residual {drifts[-1]:+.3f} %")
     print(f"error_pct = {worst_pct(errors):.4f}")
     print(f"drift_pct = {worst_pct(drifts):.4f}")

@@ -7,8 +7,12 @@
 //   level BIAS_A CODE NET_A DARK_COL_V LIT_COL_V DARK_INT_V LIT_INT_V
 //
 // with the column line's and the node's steps from 5 us after the reset opens to 1 ms later.
+// With a list of signal currents it also integrates one frame at each, after the dark and 5 nA
+// frames, and prints for each:
 //
-//   vvp build/model/trim.vvp +params=FILE +levels=FILE [+cmp_offset=V]
+//   signal BIAS_A CODE SIGNAL_A COL_V INT_V
+//
+//   vvp trim.vvp +params=FILE +levels=FILE [+signals=FILE] [+cmp_offset=V]
 
 `timescale 1ns / 1ps
 
@@ -87,24 +91,46 @@ module penbolo_trim_tb;
     #(30 * US);
   endtask
 
-  initial begin
-    string params, levels_path, line;
-    int fd, found_code;
-    real bias, offset, dark_col, lit_col, dark_int, lit_int;
+  // read a list of currents in A, one a line, # for comments
+  real biases[$], signals[$];
 
+  // which list read_list fills
+  typedef enum {BIASES, SIGNALS} list_name;
+
+  task automatic read_list(input string path, input list_name which);
+    int fd, count;
+    string line;
+    real value;
+    count = 0;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "list %s cannot be opened", path);
+    while ($fgets(line, fd)) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      if ($sscanf(line, "%f", value) != 1) $fatal(1, "%s: unreadable line: %s", path, line);
+      if (which == BIASES) biases.push_back(value);
+      else signals.push_back(value);
+      count++;
+    end
+    $fclose(fd);
+    if (count == 0) $fatal(1, "%s: no values", path);
+  endtask
+
+  initial begin
+    string params, levels_path, signals_path;
+    int found_code;
+    real bias, offset, dark_col, lit_col, dark_int, lit_int, col_step, int_step;
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=FILE");
     if (!$value$plusargs("levels=%s", levels_path)) $fatal(1, "no +levels=FILE");
     channel.load(params);
     if ($value$plusargs("cmp_offset=%f", offset)) channel.cmp_offset = offset;
 
-    fd = $fopen(levels_path, "r");
-    if (fd == 0) $fatal(1, "bias levels %s cannot be opened", levels_path);
+    read_list(levels_path, BIASES);
+    if ($value$plusargs("signals=%s", signals_path)) read_list(signals_path, SIGNALS);
 
     #(1 * US) rst_n = 1;
     #(LOGIC_PERIOD * 2);
-    while ($fgets(line, fd)) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      if ($sscanf(line, "%f", bias) != 1) $fatal(1, "%s: unreadable line: %s", levels_path, line);
+    foreach (biases[index]) begin
+      bias = biases[index];
       i_bias = bias;
       use_frame_code = 0;
       run_search();
@@ -117,10 +143,13 @@ module penbolo_trim_tb;
       run_frame(SIGNAL, lit_col, lit_int);
       $display("level %.6e %0d %.6e %.6e %.6e %.6e %.6e", bias, found_code,
                channel.net_current(found_code, bias), dark_col, lit_col, dark_int, lit_int);
+      foreach (signals[k]) begin
+        run_frame(signals[k], col_step, int_step);
+        $display("signal %.6e %0d %.6e %.6e %.6e", bias, found_code, signals[k], col_step, int_step);
+      end
       sel = 0;
       #(100 * US);
     end
-    $fclose(fd);
     $finish;
   end
 

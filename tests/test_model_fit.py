@@ -132,3 +132,29 @@ def test_levels_reader(tmp_path):
     for path in (wrong, wild, tmp_path / "missing.txt"):
         with pytest.raises(ValueError):
             fit.read_levels(str(path))
+
+
+def test_transfer_deviation():
+    print("records: a 15 mV bump at mid span of a 1.5 V transfer reads about 1 % from the line")
+    import records
+    signals = numpy.linspace(0, 5e-9, 21)
+    steps = 0.3e9 * signals
+    assert numpy.max(numpy.abs(records.deviation_pct(signals, steps))) < 1e-9
+    bumped = steps.copy()
+    bumped[10] += 0.015
+    deviation = records.deviation_pct(signals, bumped)
+    assert deviation[10] == pytest.approx(100 * 0.015 * (1 - 1 / 21) / (bumped.max() - bumped.min()), rel=1e-6)
+    with pytest.raises(ValueError):
+        records.deviation_pct(signals[:2], steps[:2])
+    with pytest.raises(ValueError):
+        records.deviation_pct(signals, numpy.zeros_like(signals))
+
+
+def test_model_transfer(tmp_path):
+    print("model: frames at 0, 1 and 5 nA step by the signal over 3.3 pF")
+    path = str(tmp_path / "params.txt")
+    synthetic_params(path)
+    row, = channel.search(str(tmp_path), path, [200e-9], signals=[0.0, 1e-9, 5e-9])
+    steps = [step for _, step in row["signals"]]
+    assert steps[2] - steps[0] == pytest.approx(0.995 * 5e-9 * 1e-3 / 3.3e-12, rel=1e-3)
+    assert steps[1] - steps[0] == pytest.approx(0.995 * 1e-9 * 1e-3 / 3.3e-12, rel=1e-3)

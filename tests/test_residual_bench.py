@@ -49,6 +49,11 @@ def test_slope_check():
         residual_bench.check_slope(found, case(505, 200e-9, 0.05e-9 - 0.5e-9), sink)
     with pytest.raises(ValueError):
         residual_bench.check_slope(found, case(505, 200e-9, 0.05e-9 + 1.0e-9), sink)
+    top = case(1023, 260e-9, 20e-9)
+    below = case(1018, 260e-9, 21e-9)
+    assert residual_bench.check_slope(top, below, sink) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        residual_bench.check_slope(found, case(510, 200e-9, -1.95e-9), sink)
 
 
 def test_apply_table_known():

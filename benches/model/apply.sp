@@ -4,7 +4,7 @@
 * level's source carries the net current into the integration node, so a negative residual
 * reads as plainly as a positive one. Each run starts from its operating point with the sample
 * switch closed, opens it at 10 us (its charge lands on the hold node as in a frame) and reads
-* the current from 30 to 40 us. Three runs: the code, the code plus 5 (the trim slope's check),
+* the current from 30 to 40 us. Three runs: the code, the code plus 5 (the trim slope's check; minus 5 near the top code),
 * and the code after the blind and pixel bolometers fall 2.5 % together, the pixel's whole bias
 * scaling with them. Appends to apply.txt: case, code, bias and residual in A.
 
@@ -20,6 +20,9 @@ foreach case 0 1 2
   let trial = $code
   if $case = 1
     let trial = $code + 5
+    if $code > 1018
+      let trial = $code - 5
+    end
   end
   if $case = 2
     let drift_offset = $offset / 0.975
