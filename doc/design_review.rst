@@ -3,7 +3,7 @@ Design review
 
 The channel plan was reviewed against the specification before design work started, by hand calculation from
 the kit's model cards and without simulation. A second review added two cases, which were then run on the
-schematic. A review of the layout plan added R10 and R13, and a review of the first delivery, run on cases
+schematic. A review of the layout plan added R10 to R14, and a review of the first delivery, run on cases
 outside the project's own set, added D1 to D5. Each finding below gives the case that fails, how serious it is, what the design does about it and
 the row or printed figure that shows it.
 
@@ -105,6 +105,38 @@ the row or printed figure that shows it.
        with both plates on ground. The layout labels nint, nhold, ndiode and nsrc in the top cell.
      - Every row of signoff/penbolo.toml, which simulates the extracted unit. The charge and residual benches
        were run on it with ``signoff sim`` at tt before the layout key was committed.
+   * - R11
+     - The residual bench makes 140 nA as the bolometer's own bias plus a Norton offset, and the bolometer node
+       then moves by the injection device's source resistance: the transistors carry about 141.1 nA while a
+       model given 140.00 nA finds that level's floor code, a residual of 1.1 to 1.4 nA. One mirror gain fitted
+       at 210 nA is also off by about 0.36 nA at 140 nA in a 3 sigma sample.
+     - serious
+     - The fit finds each level's Norton offset by three operating points on the transistors of that corner
+       and sample, and measures the mirror output current there; the model's mirror gain is a table over
+       those levels, so the model is given the current the transistors carry.
+     - Residual bench: it prints the bias given to the model, the mirror output current and the bias the
+       transistors carry at each level, and fails where the biases differ by more than 0.05 nA (pytest case
+       of 140.00 against 141.06 nA). Rows residual (ten samples), residual_corners and drift.
+   * - R12
+     - If the model and the transistors each ran their own search, their floor codes would differ by one
+       whenever their crossings straddle a code boundary, and the outputs by about 6 % of the signal with a
+       near-exact model; a full scale of the node's range (2.4 V) would let 2 % hide 0.14 nA of bias.
+     - serious
+     - The model bench runs the model's code on both sides and takes full scale as that corner's transistor
+       step for 5 nA over 1 ms, the smallest of its three bias levels (1.335 V at ss_cold to 1.662 V at
+       ff_hot in the run of commit bbaa3dd, extracted unit).
+     - Row model at every corner on the extracted unit, and pytest of its measurement: 30 mV on 1.5 V is 2 %,
+       the worst level in both orders, a missing full scale and unequal codes fail.
+   * - R14
+     - A search on the model can leave a negative residual. A check frame that starts at vrst must fall 0.44 V
+       to show -0.5 % at 260 nA, and below about 1.28 V the sink weakens at ff_hot, so the reading is
+       compressed towards a pass.
+     - moderate
+     - The residual bench reads the residual as the reset level's source current with the node held at vrst,
+       20 us after the sample switch opens, so a negative residual reads as plainly as a positive one.
+     - Residual bench: at every level, corner and sample it also reads the code plus 5 (minus 5 near the top
+       code) and fails unless the residual moves by the fitted sink table's change within 5 %; at ff_hot and
+       260 nA it moved 1.000 of it (run of commit bbaa3dd, extracted unit).
    * - R13
      - nint, col, vsupp and the strobes move while the unit holds its trim. Each fF from nint onto nhold costs
        about 1.9 % of the signal, and each fF from col or vsupp moves the sink by about 0.23 nA.
