@@ -28,8 +28,12 @@ mismatch-corners: all
 	exit $$status
 
 # Fit the model at each corner with the model bench, then search every bias from 130 to 270 nA
-# in 1 nA steps and take the transfer from 0 to 5 nA on the model: doc/records/model_*.csv.
+# in 1 nA steps and take the transfer from 0 to 5 nA on the model: doc/records/model_*.csv. The
+# three fitted parameter files become the logic bench's cases, tests/cases/model_params_*.txt.
 model-records: all
 	signoff sim signoff/penbolo.toml model --corner tt,ss_cold,ff_hot --samples 0 -j $(RECORD_JOBS) \
 		--out $(RECORDS)/model-fit
 	$(PYTHON) model/records.py $(RECORDS)/model-fit doc/records
+	for corner in tt ss_cold ff_hot; do \
+		cp $(RECORDS)/model-fit/spec/model/$$corner/model_params.txt tests/cases/model_params_$$corner.txt; \
+	done
