@@ -33,7 +33,7 @@ mismatch-corners: all
 model-records: all
 	signoff sim signoff/penbolo.toml model --corner tt,ss_cold,ff_hot --samples 0 -j $(RECORD_JOBS) \
 		--out $(RECORDS)/model-fit
-	$(PYTHON) model/records.py $(RECORDS)/model-fit doc/records
+	$(PYTHON) model/search_records.py $(RECORDS)/model-fit doc/records
 	for corner in tt ss_cold ff_hot; do \
 		cp $(RECORDS)/model-fit/spec/model/$$corner/model_params.txt tests/cases/model_params_$$corner.txt; \
 	done

@@ -136,7 +136,7 @@ def test_levels_reader(tmp_path):
 
 def test_transfer_deviation():
     print("records: a 15 mV bump at mid span of a 1.5 V transfer reads about 1 % from the line")
-    import records
+    import search_records as records
     signals = numpy.linspace(0, 5e-9, 21)
     steps = 0.3e9 * signals
     assert numpy.max(numpy.abs(records.deviation_pct(signals, steps))) < 1e-9
