@@ -1,0 +1,5 @@
+kind = "models"
+
+[[spec]]
+name = "suppression_low
+max = 140
