@@ -79,7 +79,7 @@ Each bench takes 7 to 8 s at one corner on one core.
 ## Records by the model
 
 `make model-records` fits the model at the three corners with the model bench and writes, by
-model/records.py, doc/records/model_search.csv (the search at every bias from 130 to 270 nA in 1 nA steps:
+model/search_records.py, doc/records/model_search.csv (the search at every bias from 130 to 270 nA in 1 nA steps:
 code and the model's residual) and doc/records/model_transfer.csv (the column step from 0 to 5 nA in 0.25 nA
 steps at 200 nA, and its distance from the best line). See doc/records/model.md.
 
