@@ -29,7 +29,8 @@ endef
 
 # Record the runs behind the datasheet's plots and parameters, on the extracted unit and
 # on the schematic, at the three corners (charge: ten mismatch samples at tt). Power and
-# noise run on the extracted unit alone, for the datasheet's tables.
+# noise run on the extracted unit alone, for the datasheet's tables. The residual runs apply
+# the code that the search finds on the model, fitted in the same run.
 datasheet-runs: all
 	@mkdir -p $(DATASHEET_RUNS)
 	@status=0; \
@@ -41,6 +42,8 @@ datasheet-runs: all
 	$(call datasheet_run,charge-schematic,charge --corner tt --samples 10 --schematic,schematic) \
 	$(call datasheet_run,power-extracted,power --corner $(DATASHEET_CORNERS) --samples 0,extracted) \
 	$(call datasheet_run,noise-extracted,noise --corner $(DATASHEET_CORNERS) --samples 0,extracted) \
+	$(call datasheet_run,residual-extracted,residual --corner $(DATASHEET_CORNERS) --samples 0,extracted) \
+	$(call datasheet_run,residual-schematic,residual --corner $(DATASHEET_CORNERS) --samples 0 --schematic,schematic) \
 	exit $$status
 
 # install matplotlib for the plot script

@@ -27,6 +27,12 @@ CHARGE_KEYS = ("bias_na", "cal_code", "cint_pf", "dark_step", "signal_step", "ch
 CHARGE_SAMPLES = 10
 LIMITS = os.path.join(ROOT, "signoff", "penbolo.limits.toml")
 LIMIT_ROWS = {"suppression_low": "max", "suppression_high": "min", "charge": "max"}
+RESIDUAL_LIMIT_ROWS = {"residual": "max"}
+MODEL_SEARCH = os.path.join(ROOT, "doc", "records", "model_search.csv")
+SEARCH_HEADER = "corner,bias_na,code,residual_na,residual_pct"
+SEARCH_BIASES = tuple(range(130, 271))
+RESIDUAL_LEVELS = (140, 200, 260)
+CODES = 1024
 
 WIDTH_INCHES = 6.4
 HEIGHT_INCHES = 4.2
@@ -37,6 +43,10 @@ LINES = {"extracted": "-", "schematic": "--"}
 
 LEVEL_LINE = re.compile(r"^bias level (\S+): ")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+SEARCH_RUN_LINE = re.compile(r"^# (\w+) parameters from .* project at commit (\w+)( with changes)?$")
+RESIDUAL_LINE = re.compile(r"^bias (\S+) nA given to the model \(mirror output (\S+) nA\), (\S+) nA on the "
+                           r"transistors; code (\S+), residual (\S+) nA \((\S+) %\), model (\S+) nA;")
+RESIDUAL_WORST_LINE = re.compile(r"^error_pct = (\S+)$")
 
 
 class MissingInput(ValueError):
@@ -166,7 +176,7 @@ def read_charge_log(path):
     return levels
 
 
-def read_limits(path):
+def read_limits(path, names=LIMIT_ROWS):
     """The specification's limits that the plots draw, from the locked limits file."""
     if not os.path.isfile(path):
         raise MissingInput(f"{path}: no limits file")
@@ -177,25 +187,155 @@ def read_limits(path):
             raise ValueError(f"{path}: {error}") from None
     limits = {}
     for row in rows:
-        bound = LIMIT_ROWS.get(row.get("name"))
+        bound = names.get(row.get("name"))
         if bound:
             if not isinstance(row.get(bound), (int, float)):
                 raise ValueError(f"{path}: row {row['name']} has no {bound}")
             limits[row["name"]] = float(row[bound])
-    missing = [name for name in LIMIT_ROWS if name not in limits]
+    missing = [name for name in names if name not in limits]
     if missing:
         raise ValueError(f"{path}: no row {', '.join(missing)}")
     return limits
 
 
-def read_residual_against_bias(path):
-    """Residual against the bias from the model's records, for the fourth plot.
+def integer(text, path, line_number):
+    value = number(text, path, line_number)
+    if value != int(value):
+        raise ValueError(f"{path}:{line_number}: {text} is not a whole number")
+    return int(value)
 
-    The model's record format is not fixed yet, so this fails on any input until it is.
+
+def check_code(code, path, line_number):
+    if not 0 <= code < CODES:
+        raise ValueError(f"{path}:{line_number}: code {code} is outside 0 to {CODES - 1}")
+
+
+def read_residual_against_bias(path):
+    """The model's search at every bias from 130 to 270 nA, from doc/records/model_search.csv.
+
+    Returns for each corner the biases, codes and residuals in order of bias, and the commit of
+    the model's fit that the file's comment names.
     """
-    if not os.path.exists(path):
-        raise MissingInput(f"{path}: the model's residual records are not there")
-    raise ValueError(f"{path}: the model's residual record format has no reader yet")
+    if not os.path.isfile(path):
+        raise MissingInput(f"{path}: the model's search records are not there, make model-records first")
+    rows = {corner: {} for corner in CORNERS}
+    commits = {}
+    header = False
+    with open(path) as stream:
+        for line_number, line in enumerate(stream, 1):
+            text = line.strip()
+            if not text:
+                continue
+
+            # take the fit's commit from the comment lines above the header
+            if text.startswith("#") and not header:
+                match = SEARCH_RUN_LINE.match(text)
+                if match and match.group(1) in commits:
+                    raise ValueError(f"{path}:{line_number}: a second parameter line for {match.group(1)}")
+                if match:
+                    commits[match.group(1)] = match.group(2) + (" with changes" if match.group(3) else "")
+                continue
+            if not header:
+                if text != SEARCH_HEADER:
+                    raise ValueError(f"{path}:{line_number}: header {text!r}, expected {SEARCH_HEADER!r}")
+                header = True
+                continue
+
+            # read one search
+            fields = text.split(",")
+            if len(fields) != 5:
+                raise ValueError(f"{path}:{line_number}: {len(fields)} fields in {text!r}, expected 5")
+            corner = fields[0]
+            if corner not in rows:
+                raise ValueError(f"{path}:{line_number}: unknown corner {corner!r}")
+            bias = integer(fields[1], path, line_number)
+            if bias not in SEARCH_BIASES or bias in rows[corner]:
+                raise ValueError(f"{path}:{line_number}: unexpected bias {bias} nA at {corner}")
+            code = integer(fields[2], path, line_number)
+            check_code(code, path, line_number)
+            residual_na, residual_pct = (number(field, path, line_number) for field in fields[3:])
+
+            # the two residual columns are rounded to 0.0001, so they agree within that
+            if not math.isclose(residual_pct, 100 * residual_na / bias, abs_tol=2e-4):
+                raise ValueError(f"{path}:{line_number}: {residual_pct} % does not match {residual_na} nA "
+                                 f"at {bias} nA")
+            rows[corner][bias] = (code, residual_na, residual_pct)
+    if not header:
+        raise ValueError(f"{path}: no header line")
+
+    searches = {}
+    for corner in CORNERS:
+        if not rows[corner]:
+            raise ValueError(f"{path}: no search at {corner}")
+        missing = [bias for bias in SEARCH_BIASES if bias not in rows[corner]]
+        if missing:
+            raise ValueError(f"{path}: {len(missing)} biases missing at {corner}, first {missing[0]} nA")
+        if corner not in commits:
+            raise ValueError(f"{path}: no comment line names the fit at {corner}")
+        table = numpy.array([rows[corner][bias] for bias in SEARCH_BIASES])
+        searches[corner] = {"bias_na": numpy.array(SEARCH_BIASES, dtype=float), "code": table[:, 0].astype(int),
+                            "residual_na": table[:, 1], "residual_pct": table[:, 2], "commit": commits[corner]}
+    return searches
+
+
+def read_residual_log(path):
+    """The residual bench's three bias levels at one corner, from its command.log.
+
+    Each level has the bias given to the model, the code found on the model and the residual
+    that code leaves on the transistors, in nA and in % of the bias they carry.
+    """
+    if not os.path.isfile(path):
+        raise MissingInput(f"{path}: not written")
+    levels = {}
+    worst = None
+    with open(path) as stream:
+        for line_number, line in enumerate(stream, 1):
+            text = line.strip()
+            match = RESIDUAL_WORST_LINE.match(text)
+            if match:
+                if worst is not None:
+                    raise ValueError(f"{path}:{line_number}: error_pct printed twice")
+                worst = number(match.group(1), path, line_number)
+                continue
+            if not text.startswith("bias "):
+                continue
+            match = RESIDUAL_LINE.match(text)
+            if not match:
+                raise ValueError(f"{path}:{line_number}: unreadable level line {text[:80]!r}")
+            given, mirror, carried = (number(field, path, line_number) for field in match.group(1, 2, 3))
+            code = integer(match.group(4), path, line_number)
+            check_code(code, path, line_number)
+            residual_na, residual_pct, model_na = (number(field, path, line_number)
+                                                   for field in match.group(5, 6, 7))
+            level = round(given)
+            if level not in RESIDUAL_LEVELS or abs(given - level) > 0.005 or level in levels:
+                raise ValueError(f"{path}:{line_number}: unexpected bias level {given} nA")
+            if carried <= 0:
+                raise ValueError(f"{path}:{line_number}: the transistors carry {carried} nA")
+
+            # both are printed to 0.001, so they agree within that
+            if not math.isclose(residual_pct, 100 * residual_na / carried, abs_tol=2e-3):
+                raise ValueError(f"{path}:{line_number}: {residual_pct} % does not match {residual_na} nA "
+                                 f"at {carried} nA")
+            levels[level] = {"given_na": given, "mirror_na": mirror, "bias_na": carried, "code": code,
+                             "residual_na": residual_na, "residual_pct": residual_pct, "model_na": model_na}
+    missing = [level for level in RESIDUAL_LEVELS if level not in levels]
+    if missing:
+        raise ValueError(f"{path}: bias levels {sorted(levels)}, {', '.join(map(str, missing))} nA missing")
+    if worst is None:
+        raise ValueError(f"{path}: no error_pct line, the bench did not finish")
+    found = abs(worst_signed([level["residual_pct"] for level in levels.values()]))
+    if not math.isclose(worst, found, abs_tol=1e-3):
+        raise ValueError(f"{path}: error_pct {worst} does not match the worst level, {found} %")
+    return levels
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no value to judge")
+    return max(values, key=abs)
 
 
 def spread(values):
@@ -215,9 +355,9 @@ def pyplot():
     return matplotlib.pyplot
 
 
-def footnote(figure, records):
+def footnote(figure, records, notes=()):
     """Name the runs that made the plot at its foot, each with its command and tree."""
-    lines = []
+    lines = list(notes)
     for record in records:
         commit = record["commit"].removesuffix("-dirty")
         changed = len(record["changed"].split())
@@ -320,15 +460,61 @@ def draw_charge(charges, records, limits, output):
     plt.close(figure)
 
 
-def draw_residual_against_bias(path, output):
-    """Residual against the bias, from the model's records; fails until they and their reader exist."""
-    read_residual_against_bias(path)
-    raise ValueError("the residual plot is drawn once its records can be read")
+def draw_residual_against_bias(searches, residuals, records, limits, output):
+    plt = pyplot()
+    figure, panels = plt.subplots(len(CORNERS), 1, sharex=True, sharey=True,
+                                  figsize=(WIDTH_INCHES, HEIGHT_INCHES))
+    figure.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.23, hspace=0.08)
+    limit = limits["residual"]
+    markers = {"extracted": {"marker": "o", "markersize": 4, "fillstyle": "full"},
+               "schematic": {"marker": "s", "markersize": 7, "fillstyle": "none"}}
+    for axes, corner in zip(panels, CORNERS):
+        search = searches[corner]
+        axes.plot(search["bias_na"], search["residual_pct"], "-", color=COLOURS[corner], linewidth=0.7,
+                  label="model, its own search")
+        for netlist in NETLISTS:
+            levels = residuals[netlist][corner]
+            axes.plot(RESIDUAL_LEVELS, [levels[level]["residual_pct"] for level in RESIDUAL_LEVELS],
+                      linestyle="none", color=COLOURS[corner], label=f"transistors, {netlist}, model's code",
+                      **markers[netlist])
+        for bound in (-limit, limit):
+            axes.axhline(bound, color="grey", linestyle=":", linewidth=0.8)
+        axes.axhline(0, color="grey", linewidth=0.5)
+        axes.text(0.01, 0.9, corner, transform=axes.transAxes, va="top", fontsize=7, color=COLOURS[corner])
+        axes.grid(linewidth=0.3)
+    panels[0].set_ylim(-limit - 0.15, limit + 0.15)
+    panels[0].set_yticks([-limit, 0, limit])
+    panels[0].set_xlim(SEARCH_BIASES[0], SEARCH_BIASES[-1])
+    panels[0].set_title(f"Residual after the search on the model, residual bench (limit {limit:g} % of bias)")
+    panels[0].legend(ncol=3, loc="lower right", fontsize=6)
+    panels[1].set_ylabel("residual (% of bias)")
+    panels[-1].set_xlabel("bias (nA)")
+    commits = sorted({searches[corner]["commit"] for corner in CORNERS})
+    notes = [f"model lines, commit {' and '.join(commits)}: doc/records/model_search.csv, make model-records"]
+    footnote(figure, records, notes)
+    save(figure, output)
+    plt.close(figure)
 
 
 def print_spread(name, unit, values):
     least, typical, greatest = spread(values)
     print(f"  {name}: min {least:.4g}, typ {typical:.4g}, max {greatest:.4g} {unit}")
+
+
+def report_residual(searches, residuals):
+    """Print the model's worst residual and the transistors' at each level, with the codes."""
+    for corner in CORNERS:
+        search = searches[corner]
+        worst = worst_signed(search["residual_pct"])
+        at = search["bias_na"][list(search["residual_pct"]).index(worst)]
+        print(f"{corner}, model records: worst {worst:+.3f} % of bias at {at:.0f} nA")
+        for netlist in NETLISTS:
+            levels = residuals[netlist][corner]
+            found = ", ".join(
+                f"{level} nA code {levels[level]['code']} (records {search['code'][SEARCH_BIASES.index(level)]}) "
+                f"{levels[level]['residual_pct']:+.3f} %" for level in RESIDUAL_LEVELS)
+            worst = worst_signed(levels[level]["residual_pct"] for level in RESIDUAL_LEVELS)
+            print(f"  transistors, {netlist}: {found}; worst {worst:+.3f} %")
 
 
 def report(sweeps, swings, charges):
@@ -361,9 +547,9 @@ def main(argv):
     runs, output = argv[1], argv[2]
     try:
         # read the limits and the suppression sweeps
-        limits = read_limits(LIMITS)
-        sweeps, swings, charges = {}, {}, {}
-        sink_records, swing_records, charge_records = [], [], []
+        limits = read_limits(LIMITS, LIMIT_ROWS | RESIDUAL_LIMIT_ROWS)
+        sweeps, swings, charges, residuals = {}, {}, {}, {}
+        sink_records, swing_records, charge_records, residual_records = [], [], [], []
         for netlist in NETLISTS:
             record = read_run(runs, f"suppression-{netlist}")
             sink_records.append(record)
@@ -387,13 +573,27 @@ def main(argv):
                     bench_file(record, "charge", f"tt_sample_{sample}", "run.log"))
             print(f"read {record['folder']}: charge, nominal and {CHARGE_SAMPLES} samples at tt")
 
+            # read the residual bench's levels
+            record = read_run(runs, f"residual-{netlist}")
+            residual_records.append(record)
+            residuals[netlist] = {corner: read_residual_log(bench_file(record, "residual", corner, "command.log"))
+                                  for corner in CORNERS}
+            print(f"read {record['folder']}: residual at {', '.join(map(str, RESIDUAL_LEVELS))} nA at "
+                  f"{', '.join(CORNERS)}")
+
+        # read the model's search at every bias
+        searches = read_residual_against_bias(MODEL_SEARCH)
+        print(f"read {MODEL_SEARCH}: model's search at {SEARCH_BIASES[0]} to {SEARCH_BIASES[-1]} nA")
+
         # draw the plots
         os.makedirs(output, exist_ok=True)
         draw_sink(sweeps, sink_records, limits, os.path.join(output, "sink_against_code.png"))
         draw_swing(swings, swing_records, os.path.join(output, "follower_output.png"))
         draw_charge(charges, charge_records, limits, os.path.join(output, "charge_error.png"))
-        print("residual against bias: not drawn, it needs the model's residual records")
+        draw_residual_against_bias(searches, residuals, residual_records, limits,
+                                   os.path.join(output, "residual_against_bias.png"))
         report(sweeps, swings, charges)
+        report_residual(searches, residuals)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

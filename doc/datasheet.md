@@ -267,7 +267,23 @@ ten fixed-seed mismatch samples, on the extracted unit (filled) and its schemati
 which changes the charge bench or its rows) and run charge-schematic (commit bbaa3dd, uncommitted Makefile
 line). The dotted lines are the specification's 3 % limit.
 
-A plot of the residual against the bias, from the model's search records, is to come.
+![Residual against the bias](plots/residual_against_bias.png)
+
+Residual bias error after the search, in % of the bias, at tt, ss_cold and ff_hot, nominal. The lines are
+the model. They show the search logic run on the channel model at every bias from 130 to 270 nA in 1 nA
+steps, from the model's search records (`make model-records`, with the model fitted on the extracted unit by
+the model bench at commit f59b9e2 with uncommitted changes). The markers are the transistors. The residual
+bench gives the model 140, 200 and 260 nA, applies on the transistors the code that the model's search finds,
+and reads the residual as the reset level's current with the integration node held. Filled circles are run
+residual-extracted (`signoff sim signoff/penbolo.toml residual --corner tt,ss_cold,ff_hot --samples 0 -j 2`,
+extracted unit) and open squares are run residual-schematic (the same with `--schematic`, the unit's
+schematic). Both ran at commit 1088423 with uncommitted changes to the Makefile and datasheet.mk, which add
+make targets and these two runs. No commit from f59b9e2 to 1088423 touches a circuit, the layout, the
+model's equations or fit, or a bench. Each run fits the model on the netlist it simulates, so the schematic
+markers use the codes of a model fitted on the schematic, 0 to 4 codes above the records'. The extracted run
+found the records' code at all nine levels. The dotted lines are the specification's limit of 0.5 % of bias.
+The worst transistor residual was +0.150 % at tt, +0.165 % at ss_cold and +0.082 % at ff_hot on the
+extracted unit, and +0.088 %, +0.120 % and +0.175 % on the schematic.
 
 ![Layout of the readout unit](layout.png)
 
