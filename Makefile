@@ -54,3 +54,5 @@ clean:
 
 include layout.mk
 include records.mk
+include datasheet.mk
+include logic.mk
