@@ -64,17 +64,10 @@ def transistor_frames(folder, header, netlist, vdd, offsets, codes):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"model: fitting at {fit.describe_run()}")
-    params = fit.fit(folder)
-    levels = fit.read_levels(os.path.join(folder, "fit_levels.txt"))
-    biases = [bias for _, bias, _ in levels]
-    model_rows = channel.search(folder, params, biases)
+    run, levels, model_rows = channel.fit_and_search("model")
     codes = [row["code"] for row in model_rows]
-    transistor_rows = transistor_frames(folder, header, netlist, vdd, [offset for offset, _, _ in levels], codes)
+    transistor_rows = transistor_frames(run.folder, run.header, run.netlist, run.vdd,
+                                        [offset for offset, _, _ in levels], codes)
     scale = full_scale(transistor_rows)
     for model, transistor in zip(model_rows, transistor_rows):
         print(f"bias {model['bias_a'] * 1e9:.2f} nA, code {model['code']}: "

@@ -74,22 +74,16 @@ def worst_pct(values):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"residual: fitting the model at {fit.describe_run()}")
-    params = fit.fit(folder)
-    levels = fit.read_levels(os.path.join(folder, "fit_levels.txt"))
-    sink = fit.read_sink(os.path.join(folder, "fit_sink.txt"))
-    model_rows = channel.search(folder, params, [bias for _, bias, _ in levels])
+    run, levels, model_rows = channel.fit_and_search("residual")
+    sink = fit.read_sink(os.path.join(run.folder, "fit_sink.txt"))
 
-    apply_path = os.path.join(folder, "apply.txt")
+    apply_path = os.path.join(run.folder, "apply.txt")
     if os.path.exists(apply_path):
         os.remove(apply_path)
     for index, ((offset, _, _), model) in enumerate(zip(levels, model_rows)):
-        spice.run(f"apply_{index}", spice.assemble("apply.sp", header, netlist,
-                                                   spice.settings(vdd, offset=offset, code=model["code"])), folder)
+        spice.run(f"apply_{index}", spice.assemble("apply.sp", run.header, run.netlist,
+                                                   spice.settings(run.vdd, offset=offset, code=model["code"])),
+                  run.folder)
     applied = read_apply(apply_path, len(levels))
 
     errors, drifts = [], []

@@ -3,6 +3,7 @@
 import os
 import subprocess
 
+import fit
 import spice
 
 SOURCES = ["rtl/penbolo_search.sv", "model/penbolo_channel.sv", "model/penbolo_trim_tb.sv"]
@@ -79,3 +80,15 @@ def search(folder, params, biases, cmp_offset=None, signals=None):
     if signals and any(len(row["signals"]) != len(signals) for row in rows):
         raise ModelError("the model's transfer is missing signal levels")
     return rows
+
+
+def fit_and_search(bench):
+    """Fit the model in this signoff run's folder and search each of the fit's bias levels on it.
+
+    Returns the run, the fit's levels (Norton offset, bias, mirror output) and the model's rows.
+    """
+    run = fit.Run()
+    print(f"{bench}: fitting the model at {fit.describe_run()}")
+    params = fit.fit(run.folder)
+    levels = fit.read_levels(os.path.join(run.folder, "fit_levels.txt"))
+    return run, levels, search(run.folder, params, [bias for _, bias, _ in levels])

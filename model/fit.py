@@ -201,12 +201,20 @@ def describe_run():
     return f"signoff run at corner {corner}, {sample}"
 
 
+class Run:
+    """The signoff command run this process is part of: its folder, header, netlist and supply."""
+
+    def __init__(self):
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+
+
 def fit(folder, params_path=None):
     """Run the fit's simulations in folder and write the parameter file; return its path."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    simulate(folder, header, netlist, vdd)
+    run = Run()
+    simulate(folder, run.header, run.netlist, run.vdd)
     params = parameters(folder)
     path = params_path or os.path.join(folder, "model_params.txt")
     write(params, path, f"{describe_run()}, folder {os.path.relpath(folder, spice.ROOT)}")
