@@ -29,11 +29,16 @@ voltage VSupp, removes each bolometer's own share.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit ae2a595 in a clean clone (2 min 15 s on 8 cores, 12.9
-CPU-minutes for the whole sign-off). The readout unit is simulated from its extracted layout (capacitance only),
-and the column reference and the comparator from their schematics. Worst values over the corners tt (5.0 V, 27 C),
-ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low passives). Rows marked "10 samples" take ten
-fixed-seed mismatch samples at tt, and the rows below them hold the same figure nominal at each corner.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: how the channel works, its pins,
+levels, timing, key parameters, curves and known limits.
+
+Every figure below comes from one `.ci/run` of commit 8a8159d in a clean clone with an empty HOME (2 min 27 s on
+8 cores, 9.7 CPU-minutes for the whole sign-off of both configurations). The readout unit is simulated from its
+extracted layout (capacitance only), and the column reference and the comparator from their schematics;
+signoff's own table calls such a run "on the schematic" because the column blocks have no layout. Worst values
+over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low
+passives). Rows marked "10 samples" take ten fixed-seed mismatch samples at tt, and the rows below them hold the
+same figure nominal at each corner. Both configurations ended SIGNOFF PASS.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -43,26 +48,32 @@ fixed-seed mismatch samples at tt, and the rows below them hold the same figure 
 | INL over that swing | at most 1 % | 0.031 % | 0.008 % | 0.041 % | swing |
 | sink at code 0 | at most 140 nA | 99.3 nA | 90.5 nA | 108.0 nA | suppression |
 | sink at code 1023 | at least 260 nA | 294.8 nA | 285.1 nA | 303.7 nA | suppression |
-| residual at 140, 200 and 260 nA, transistor-level search | at most 0.5 % | 0.129 % over 10 samples | | | residual |
-| the same, nominal | at most 0.5 % | 0.143 % | 0.070 % | 0.052 % | residual |
+| residual at 140, 200 and 260 nA, code found by the search on the model | at most 0.5 % | 0.176 % over 10 samples | | | residual |
+| the same, nominal | at most 0.5 % | 0.151 % | 0.165 % | 0.082 % | residual |
 | sink change over 2 ms of hold at 70 C | at most 0.2 % | 0.0037 % | 0.0042 % | 0.0039 % | hold |
 | charge error at 140 nA, own bias and 260 nA | at most 3 % | 1.36 % over 10 samples | | | charge |
 | the same, nominal | at most 3 % | 0.90 % | 0.63 % | 1.63 % | charge |
 | the same at 70 C on 4.5 V | at most 3 % | 1.21 % | 1.07 % | 1.38 % | charge |
 | swing and INL at 70 C on 4.5 V | at least 1.2 V, at most 1 % | 1.518 V, 0.011 % | 1.389 V, 0.013 % | 1.722 V, 0.015 % | swing |
 | channel power at 5.0 V | at most 30 uW | 11.2 uW | | | power |
-| residual after a common 2.5 % bolometer drift, at 140, 200 and 260 nA | at most 0.5 % | 0.356 % over 10 samples | | | residual |
-| the same, nominal | at most 0.5 % | 0.364 % | 0.245 % | 0.278 % | residual |
+| model against transistors on integrated output, the model's code on both | at most 2 % of full scale | 0.575 % | 0.497 % | 0.737 % | model |
+| residual after a common 2.5 % bolometer drift, at 140, 200 and 260 nA | at most 0.5 % | 0.405 % over 10 samples | | | residual |
+| the same, nominal | at most 0.5 % | 0.385 % | 0.342 % | 0.378 % | residual |
 | residual of a dark frame with moving column and VSupp lines | at most 0.5 % | 0.013 % | 0.007 % | 0.049 % | frame |
 | charge error with moving column and VSupp lines | at most 3 % | 0.02 % | 0.45 % | 0.80 % | frame |
 | input-referred noise over 1 ms, an estimate from .noise (stretch) | at most 50 pA rms | 10.0 pA | 9.3 pA | 10.8 pA | noise |
+| failures of the search logic's self-checking bench around the model (45 cases) | 0 | 0 | | | logic |
+| outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
+| routing and DRC violations of the stock OpenROAD flow (sky130hd) | 0 | 0 | | | flow |
+| worst setup and hold slack at the slow and fast corners, 5 % derate, 100 ns clock | at least 0 ns | 77.85 ns, 0.298 ns | | | flow |
 
 The unit's own configuration, `signoff/readout_unit.toml`, signs off the drawn unit (SIGNOFF PASS in the same
 run): no DRC error in KLayout's deck or Magic's full rules, an LVS match of 55 devices and 20 ports, 100.0 um x
 99.9 um, and its mirror ratio of 1.029 to 1.030 over the corners against the project's window of 1.02 to 1.045.
 The extracted coupling onto the hold node times each net's swing adds up to 0.324 fC against a budget of 0.5 fC
-(`make coupling`). The planted faults of both configurations are caught: the column load drawn short (power) and
-the follower drawn without its deep n-well (LVS).
+(`make coupling`). The four planted faults are caught in the same run: the column load drawn short (power), the
+reference leg's triode stack one device short (residual_corners, through the fitted sink table), the search
+clearing the wrong trial bit (logic_bench) and the follower drawn without its deep n-well (LVS).
 
 The main bench calibrates four bolometers at 140, 180, 220 and 260 nA, set at each corner from the bolometer's own
 voltage, with the channel's own loop (follower, CDS, comparator, search logic in d_cosim and the bench VSupp
@@ -70,19 +81,25 @@ source through 20 kOhm). It then integrates a dark and a 5 nA frame of 1 ms for 
 and prints the charge at the column line and the follower's gain (0.994 to 0.997) beside each charge figure. It
 takes 50 s at tt on one core.
 
-The residual row of the specification asks for codes found by a search on the fitted model. Until that model
-exists, its bench takes its codes from a floor search on the transistors. The drift, frame, corner and 70 C rows
-are the project's own. Records too long for CI are make targets, outside CI, with their results in doc/records/:
-`make crossings` (each block's shortest bench at four crossings of process, supply, temperature and passives),
-`make charge-samples-100` (worst 1.43 %) and `make mismatch-corners` (ten samples at ss_cold and ff_hot, worst
-charge 2.04 %, residual 0.145 %, drift 0.415 %). The model, logic and flow rows are not built yet and stand in
-`signoff/pending`, with the other open items.
+A real-number SystemVerilog model of the channel (model/penbolo_channel.sv) is fitted by model/fit.py from
+block simulations that the model and residual benches run at their own corner and mismatch sample: the sink over
+every code, the mirror output at each bias level, the node's range, the follower's transfer, and a dark and a
+5 nA frame. The residual bench gives the model the mirror current the transistors carry at each level, runs the
+search logic on it in Icarus, applies each code found on the transistors and reads the residual as the reset
+level's current with the node held; the model bench runs the model's code on both and compares the output steps.
+Each takes 7 to 8 s a corner (doc/notes/model.md). The drift, frame, corner and 70 C rows are the project's own.
+
+Records too long for CI are make targets, outside CI, with their results in doc/records/: `make crossings`
+(each block's shortest bench at four crossings of process, supply, temperature and passives), `make
+charge-samples-100` (worst 1.43 %), `make mismatch-corners` (ten samples at ss_cold and ff_hot; worst charge
+2.04 %, and with the model's search residual 0.184 % and drift 0.483 %), and `make model-records` (the search on
+the model at every bias from 130 to 270 nA and the transfer from 0 to 5 nA, at each corner).
 
 ## Using it
 
 You need the tools of the machine image: ngspice 45 with XSPICE and its Icarus bridge, xschem, Magic, Netgen,
-KLayout, Icarus Verilog, Python 3 with numpy, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, the
+sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 Run the whole channel at typical (netlists, layout, logic and strobes are built first):
 
@@ -97,6 +114,20 @@ Draw the readout unit into build/layout/, or print the extracted coupling onto i
     make layout
     make coupling
 
+Run the search logic's bench around the model and its reset test, or the stock OpenROAD flow on it (about
+a minute on two threads, into build/flow/):
+
+    make logic-bench
+    make reset-test
+    make flow
+
+Record the datasheet's runs and draw its plots (matplotlib is installed first), or fit the model at each
+corner and record the search and transfer on it:
+
+    make datasheet-runs
+    make datasheet-plots
+    make model-records
+
 `make signoff` runs every check of `signoff/penbolo.toml` at every corner, and `signoff run
 signoff/readout_unit.toml` signs off the drawn unit alone. Items that are not met or not built
 yet are listed in `signoff/pending`, each with its reason.
@@ -109,7 +140,11 @@ yet are listed in `signoff/pending`, each with its reason.
 | layout/ | readout_unit.tcl, the Magic script of the unit, and its coupling and plot scripts |
 | spice/ | channel.spice, the level above the leaf cells |
 | rtl/ | penbolo_search.sv, the VSupp search logic |
-| benches/ | ngspice decks, bench levels in lib/, post scripts and the main bench's strobe writer in post/ |
+| tb/ | the search logic's self-checking bench around the model, its reset test and their runners |
+| model/ | penbolo_channel.sv, the real-number channel model, its search bench, and its fit and records in Python |
+| flow/ | the stock OpenROAD flow's configuration, constraints, runner and report reader for the search logic |
+| plots/ | datasheet.py, which draws the datasheet's plots from recorded runs |
+| benches/ | ngspice decks, bench levels in lib/, post scripts and the main bench's strobe writer in post/, the model and residual command benches and their decks in model/ |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest cases of the measurement code, with inputs in cases/ and planted faults in faults/ |
-| doc/ | design review, design notes, records of the runs outside CI, the layout plot |
+| doc/ | datasheet, design review, design notes, records of the runs outside CI, plots |

@@ -105,3 +105,20 @@ Commit d16a762 in a clean clone, with the unit extracted from its layout and `rs
 | mismatch-corners | drift | 0.415% (ff_hot sample 8) | 20 values |
 
 The charge figures are the extracted unit's of the tables above. The residual on the extracted unit ran 0.030 to 0.145% at ss_cold and 0.022 to 0.115% at ff_hot, and the drift 0.222 to 0.353% at ss_cold and 0.271 to 0.415% at ff_hot. The limits are 3% for the charge and 0.5% for the residual and the drift. Before `rshunt` was set, the first operating point of the extracted unit did not converge at -20 C and every ss_cold sample of the residual bench missed, at about 3%.
+
+## Residual with the model's search, 10 samples at ss_cold and ff_hot, extracted unit
+
+The residual bench is now a command bench: it fits the model at each corner and sample, searches on it, and
+reads the residual as the reset level's current with the node held (doc/notes/model.md). Its part of
+`make mismatch-corners` was run alone on commit fa74616 in the working tree (uncommitted: documents only):
+`signoff sim signoff/penbolo.toml residual --corner ss_cold,ff_hot --samples 10 -j 6 --out
+build/records/mismatch-corners-residual`, 23 s on six cores.
+
+| corner | error_pct, lowest to highest | drift_pct, lowest to highest |
+|---|---|---|
+| ss_cold | 0.045 to 0.175% | 0.272 to 0.358% |
+| ff_hot | 0.048 to 0.184% | 0.362 to 0.483% |
+
+Rows residual and drift met at both corners: worst 0.184% (ff_hot sample 10) and 0.483% (ff_hot sample 6)
+against 0.5%. The drift after the model's search, read with the node held, runs higher at ff_hot than the
+floor search's frame reading above (0.415%): 0.017% of margin is left in that sample.
