@@ -89,3 +89,20 @@ The comparator's own offset and noise; the node's effect on the sink and mirror 
 fitted c_eff and pedestal; the hold node's droop (0.004 % over 2 ms in the hold bench); the bolometer
 node's settling after a change of bias; any row other than the one under test. The model's transfer is a
 straight line up to its ceiling by construction, so linearity is judged on the transistors (swing bench).
+
+## Design failures
+
+- **Slope check past the top code.** The residual bench's first cut read the code plus 5 at every level. With
+  the reference leg's triode stack one device short (the planted fault), the search on the model ends on code
+  1023 at 260 nA, and the bench stopped on an index past the sink table instead of reporting the residual, so
+  the fault was no catch. Fix: near the top code the check reads the code minus 5, and the bench then reports
+  a residual of 5.0 to 11.0 % of bias at 260 nA under that fault.
+- **Queue arguments in Icarus.** A task of the model's search bench that returned a list of biases through an
+  `output real values[$]` argument stopped Icarus's elaboration with an internal assertion. Fix: the task fills
+  module-level queues.
+- **A string through `?:` in a void function.** In the logic bench's first draft, a `function automatic void`
+  that assigned a string through a conditional expression left it empty in Icarus, with no warning, and a
+  case passed with a wrong code. Fix: a task in its place.
+- **A module name taken twice.** The model's record script was first model/records.py; pytest puts
+  benches/post on the path first, whose records.py is the bench records reader, so a test of the new script
+  imported the wrong module. Fix: model/search_records.py.
