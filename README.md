@@ -33,7 +33,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: how the 
 levels, timing, key parameters, curves and known limits.
 
 Every figure below comes from one `.ci/run` of commit 28aedeb in a clean clone with an empty HOME (2 min 19 s on
-8 cores, 9.2 CPU-minutes for the whole sign-off of both configurations; the run of commit 8a8159d, before the
+8 cores, 9.7 CPU-minutes of user and system time for the build, the tests and both sign-offs; the run of commit 8a8159d, before the
 last refactor and documents, printed the same 121 figures). The readout unit is simulated from its
 extracted layout (capacitance only), and the column reference and the comparator from their schematics;
 signoff's own table calls such a run "on the schematic" because the column blocks have no layout. Worst values

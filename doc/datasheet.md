@@ -300,7 +300,7 @@ samples at tt.
 
 | run | command | tree | time |
 |---|---|---|---|
-| CI | `.ci/run` in a clean clone with an empty HOME | commit 28aedeb (commit 8a8159d printed the same figures) | 2 min 19 s on 8 cores, 9.2 CPU-minutes |
+| CI | `.ci/run` in a clean clone with an empty HOME | commit 28aedeb (commit 8a8159d printed the same figures) | 2 min 19 s on 8 cores, 9.7 CPU-minutes |
 | suppression-extracted | `signoff sim signoff/penbolo.toml suppression --corner tt,ss_cold,ff_hot --samples 0 -j 2` | 3a6af97, Makefile changed | 5 s |
 | suppression-schematic | the same with `--schematic` | 3a6af97, Makefile changed | 2 s |
 | swing-extracted | `signoff sim signoff/penbolo.toml swing --corner tt,ss_cold,ff_hot --samples 0 -j 2` | 3a6af97, Makefile changed | 18 s |
