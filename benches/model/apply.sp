@@ -34,21 +34,18 @@ foreach case 0 1 2
   set trial_code = "$&trial"
   let level = 1.8 + 2.2 / 1023 * trial
   alter @vsupp_src[pwl] = [ 0 $&level 1 $&level ]
+  save i(vrst_src) @rbol1[i]
   tran 0.5u 40u 0 0.5u
   let residual = 1e99
-  let node = 1e99
+  let resistor_amps = 1e99
   let bias = 1e99
   meas tran residual avg i(vrst_src) from=30u to=40u
-  meas tran node find v(bol1) at=35u
-  if residual > 1e98 or node > 1e98
+  meas tran resistor_amps find @rbol1[i] at=35u
+  if residual > 1e98 or resistor_amps > 1e98
     echo "Error: measure failed in case $case"
     quit 1
   end
-  let resistance = 10e6
-  if $case = 2
-    let resistance = 9.75e6
-  end
-  let bias = node / resistance + @ioffset[dc]
+  let bias = resistor_amps + @ioffset[dc]
   echo "$case $trial_code $&bias $&residual" >> apply.txt
 end
 .endc

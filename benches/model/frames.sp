@@ -17,6 +17,7 @@ alter @isignal[pwl] = [ 0 0 1025u 0 1025.01u 5n ]
 let level = 1.8 + 2.2 / 1023 * $code
 alter @vsupp_src[pwl] = [ 0 $&level 1 $&level ]
 alter ioffset dc = $offset
+save v(xunit.nint) v(col) @rbol1[i]
 tran 1u 2052u 0 2u
 set names = ( int_dark_first int_dark_last int_lit_first int_lit_last col_dark_first col_dark_last col_lit_first col_lit_last bias_a )
 foreach name $names
@@ -30,13 +31,13 @@ meas tran col_dark_first find v(col) at=20u
 meas tran col_dark_last find v(col) at=1020u
 meas tran col_lit_first find v(col) at=1050u
 meas tran col_lit_last find v(col) at=2050u
-meas tran bias_a find v(bol1) at=20u
+meas tran bias_a find @rbol1[i] at=20u
 foreach name $names
   if $name > 1e98
     echo "Error: measure $name failed"
     quit 1
   end
 end
-let bias_a = bias_a / 10e6 + $offset
+let bias_a = bias_a + $offset
 echo "$offset $code $&bias_a $&int_dark_first $&int_dark_last $&int_lit_first $&int_lit_last $&col_dark_first $&col_dark_last $&col_lit_first $&col_lit_last" >> frames.txt
 .endc

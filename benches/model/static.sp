@@ -27,12 +27,12 @@ foreach target $levels
   repeat 3
     alter ioffset dc = $offset
     op
-    let next = $target - v(bol1) / 10e6
+    let next = $target - @rbol1[i]
     set offset = "$&next"
   end
   alter ioffset dc = $offset
   op
-  let bias = v(bol1) / 10e6 + $offset
+  let bias = @rbol1[i] + $offset
   let mirror = i(vrst_src) + $sink_mid_amps
   echo "$offset $&bias $&mirror" >> fit_levels.txt
 end
