@@ -32,9 +32,9 @@ voltage VSupp, removes each bolometer's own share.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: how the channel works, its pins,
 levels, timing, key parameters, curves and known limits.
 
-Every figure below comes from one `.ci/run` of commit 28aedeb in a clean clone with an empty HOME (2 min 19 s on
-8 cores, 9.7 CPU-minutes of user and system time for the build, the tests and both sign-offs; the run of commit 8a8159d, before the
-last refactor and documents, printed the same 121 figures). The readout unit is simulated from its
+Every figure below comes from one `.ci/run` of commit 5c4197b in a clean clone with an empty HOME (2 min 26 s on
+8 cores, 10.3 CPU-minutes of user and system time for the build, the tests and both sign-offs; the runs of commits
+8a8159d and 28aedeb printed the same 121 figures). The readout unit is simulated from its
 extracted layout (capacitance only), and the column reference and the comparator from their schematics;
 signoff's own table calls such a run "on the schematic" because the column blocks have no layout. Worst values
 over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low

@@ -300,7 +300,7 @@ samples at tt.
 
 | run | command | tree | time |
 |---|---|---|---|
-| CI | `.ci/run` in a clean clone with an empty HOME | commit 28aedeb (commit 8a8159d printed the same figures) | 2 min 19 s on 8 cores, 9.7 CPU-minutes |
+| CI | `.ci/run` in a clean clone with an empty HOME | commit 5c4197b (commits 8a8159d and 28aedeb printed the same figures) | 2 min 26 s on 8 cores, 10.3 CPU-minutes |
 | suppression-extracted | `signoff sim signoff/penbolo.toml suppression --corner tt,ss_cold,ff_hot --samples 0 -j 2` | 3a6af97, Makefile changed | 5 s |
 | suppression-schematic | the same with `--schematic` | 3a6af97, Makefile changed | 2 s |
 | swing-extracted | `signoff sim signoff/penbolo.toml swing --corner tt,ss_cold,ff_hot --samples 0 -j 2` | 3a6af97, Makefile changed | 18 s |
@@ -360,7 +360,7 @@ and comparator benches, whose figures here are the CI run's or the design notes'
 | flow_setup_slack | worst setup slack at slow and fast corners, 5 % derate, 100 ns clock | at least 0 ns | 77.85 ns | | | flow | CI |
 | flow_hold_slack | worst hold slack, the same | at least 0 ns | 0.298 ns | | | flow | CI |
 
-Where a row names the CI run and a datasheet run, both gave the figure shown. The CI run of 28aedeb repeated
+Where a row names the CI run and a datasheet run, both gave the figure shown. The CI run of 5c4197b repeated
 every figure of the earlier CI run of ae2a595 that its benches share, except the residual and drift rows,
 whose bench then took its codes from a floor search on the transistors (0.129 % and 0.356 % over ten samples);
 they now take the code that the search finds on the model and read the residual with the node held.
@@ -421,7 +421,7 @@ and the comparator are shared by the 120 unit rows of a column.
 ## Known limits
 
 These are open or were not run. signoff/pending is empty at the commit of this page: every row of the
-specification is built and met in the CI run of 28aedeb.
+specification is built and met in the CI run of 5c4197b.
 
 - The drift row has the least margin. After the model's search, ten mismatch samples at ff_hot reach
   0.483 % against 0.5 % (mismatch record, outside CI); CI holds ten samples at tt (0.405 %) and each corner
@@ -434,7 +434,7 @@ specification is built and met in the CI run of 28aedeb.
   project's own.
 - The trim slope is steeper than the plan's 100 nA/V, 121 to 123 nA/V at code 0 on the extracted unit, so
   one code moves the sink by up to 0.265 nA against the plan's 0.22 nA. The residual rows held with margin
-  in the CI run of 28aedeb (0.176 % worst, ten samples at tt).
+  in the CI run of 5c4197b (0.176 % worst, ten samples at tt).
 - The extraction is capacitance only. Wiring resistance of the mirror's long links and the MIM plates is not
   simulated, and signoff runs no antenna or density rule for the unit.
 - The column reference and the comparator have no layout, so every figure of theirs is from the schematic
