@@ -32,7 +32,7 @@ rrsel rsel_src rsel 500
 
 * channel with its comparator idle
 .include $ROOT/spice/channel.spice
-xchan vdd 0 vdig bol1_pin bol2 bol3 bol4 blind sel1 0 0 0 vinj vpc vnc vsref vsupp supp vrst rst
+xchan vdd 0 vdig bol1_pin bol2 bol3 bol4 blind sel1 0 0 0 vinj vpc vnc vcl vsref vsupp supp vrst rst
 + rsel vcm 0 0 dec col vbn channel
 cdec_est dec 0 10f
 

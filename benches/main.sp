@@ -50,7 +50,7 @@ vam4 bol4_pin bol4 0
 
 * channel
 .include $ROOT/spice/channel.spice
-xchan vdd 0 vdig bol1_pin bol2_pin bol3_pin bol4_pin blind sel1 sel2 sel3 sel4 vinj vpc vnc vsref vsupp supp vrst rst
+xchan vdd 0 vdig bol1_pin bol2_pin bol3_pin bol4_pin blind sel1 sel2 sel3 sel4 vinj vpc vnc vcl vsref vsupp supp vrst rst
 + rsel vcm az clk dec col vbn channel
 
 * search logic through d_cosim, dec loaded as a logic input

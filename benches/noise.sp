@@ -20,7 +20,7 @@ itest bol1 0 dc 0 ac 1
 
 * channel
 .include $ROOT/spice/channel.spice
-xchan vdd 0 vdig bol1 bol2 bol3 bol4 blind sel1 sel2 sel3 sel4 vinj vpc vnc vsref vsupp supp vrst rst
+xchan vdd 0 vdig bol1 bol2 bol3 bol4 blind sel1 sel2 sel3 sel4 vinj vpc vnc vcl vsref vsupp supp vrst rst
 + rsel vcm az clk dec col vbn channel
 
 * Hold every strobe at its level during integration. The reset, sample and row

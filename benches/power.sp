@@ -10,7 +10,7 @@ vlogic vdig 0 {vdig}
 
 * channel
 .include $ROOT/spice/channel.spice
-xchan vdd 0 vdig bol1 bol2 bol3 bol4 blind sel1 sel2 sel3 sel4 vinj vpc vnc vsref vsupp supp vrst rst
+xchan vdd 0 vdig bol1 bol2 bol3 bol4 blind sel1 sel2 sel3 sel4 vinj vpc vnc vcl vsref vsupp supp vrst rst
 + rsel vcm az clk dec col vbn channel
 
 * Select bol1 at 10 us, reset from 20 to 35 us, sample VSupp from 30 to 32 us,

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 .include $ROOT/benches/lib/levels.sp
 
 * unit alone
-xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vbn vsupp supp vrst rst rsel col readout_unit
+xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vcl vbn vsupp supp vrst rst rsel col readout_unit
 
 * bolometers, the selected one through a current meter
 vbol1_meter bol1 bol1_m 0

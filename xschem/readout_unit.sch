@@ -17,6 +17,7 @@ C {devices/iopin.sym} -400 -130 0 0 {name=p10 lab=sel4}
 C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=vinj}
 C {devices/iopin.sym} -400 -70 0 0 {name=p12 lab=vpc}
 C {devices/iopin.sym} -400 -40 0 0 {name=p13 lab=vnc}
+C {devices/iopin.sym} -400 -25 0 0 {name=p21 lab=vcl}
 C {devices/iopin.sym} -400 -10 0 0 {name=p14 lab=vbn}
 C {devices/iopin.sym} -400 20 0 0 {name=p15 lab=vsupp}
 C {devices/iopin.sym} -400 50 0 0 {name=p16 lab=supp}
@@ -1195,3 +1196,27 @@ C {devices/lab_pin.sym} 3260 1900 0 0 {name=l201 sig_type=std_logic lab=rsel}
 N 3320 1900 3350 1900 {lab=vss}
 C {devices/lab_pin.sym} 3350 1900 0 1 {name=l202 sig_type=std_logic lab=vss}
 T {inverter pull-down, minimum} 3410 1880 0 0 0.25 0.25 {}
+T {clamp} 3600 2600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 2700 0 0 {name=MCL
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 3620 2670 3620 2650 {lab=vdd}
+C {devices/lab_pin.sym} 3620 2650 0 1 {name=l901 sig_type=std_logic lab=vdd}
+N 3620 2730 3620 2750 {lab=nint}
+C {devices/lab_pin.sym} 3620 2750 0 1 {name=l902 sig_type=std_logic lab=nint}
+N 3580 2700 3560 2700 {lab=vcl}
+C {devices/lab_pin.sym} 3560 2700 0 0 {name=l903 sig_type=std_logic lab=vcl}
+N 3620 2700 3650 2700 {lab=vss}
+C {devices/lab_pin.sym} 3650 2700 0 1 {name=l904 sig_type=std_logic lab=vss}
+T {source follower from vdd, off at the dark level, holds nint above the sink's knee for a cold signal} 3710 2680 0 0 0.25 0.25 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 210 100 210 {}
-L 4 -100 -10 -100 210 {}
-L 4 100 -10 100 210 {}
+L 4 -100 230 100 230 {}
+L 4 -100 -10 -100 230 {}
+L 4 100 -10 100 230 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
 L 4 -120 10 -100 10 {}
 T {vdd} -95 4 0 0 0.2 0.2 {}
@@ -50,26 +50,29 @@ T {vpc} 95 24 0 1 0.2 0.2 {}
 B 5 117.5 47.5 122.5 52.5 {name=vnc dir=inout}
 L 4 100 50 120 50 {}
 T {vnc} 95 44 0 1 0.2 0.2 {}
-B 5 117.5 67.5 122.5 72.5 {name=vbn dir=inout}
+B 5 117.5 67.5 122.5 72.5 {name=vcl dir=inout}
 L 4 100 70 120 70 {}
-T {vbn} 95 64 0 1 0.2 0.2 {}
-B 5 117.5 87.5 122.5 92.5 {name=vsupp dir=inout}
+T {vcl} 95 64 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=vbn dir=inout}
 L 4 100 90 120 90 {}
-T {vsupp} 95 84 0 1 0.2 0.2 {}
-B 5 117.5 107.5 122.5 112.5 {name=supp dir=inout}
+T {vbn} 95 84 0 1 0.2 0.2 {}
+B 5 117.5 107.5 122.5 112.5 {name=vsupp dir=inout}
 L 4 100 110 120 110 {}
-T {supp} 95 104 0 1 0.2 0.2 {}
-B 5 117.5 127.5 122.5 132.5 {name=vrst dir=inout}
+T {vsupp} 95 104 0 1 0.2 0.2 {}
+B 5 117.5 127.5 122.5 132.5 {name=supp dir=inout}
 L 4 100 130 120 130 {}
-T {vrst} 95 124 0 1 0.2 0.2 {}
-B 5 117.5 147.5 122.5 152.5 {name=rst dir=inout}
+T {supp} 95 124 0 1 0.2 0.2 {}
+B 5 117.5 147.5 122.5 152.5 {name=vrst dir=inout}
 L 4 100 150 120 150 {}
-T {rst} 95 144 0 1 0.2 0.2 {}
-B 5 117.5 167.5 122.5 172.5 {name=rsel dir=inout}
+T {vrst} 95 144 0 1 0.2 0.2 {}
+B 5 117.5 167.5 122.5 172.5 {name=rst dir=inout}
 L 4 100 170 120 170 {}
-T {rsel} 95 164 0 1 0.2 0.2 {}
-B 5 117.5 187.5 122.5 192.5 {name=col dir=inout}
+T {rst} 95 164 0 1 0.2 0.2 {}
+B 5 117.5 187.5 122.5 192.5 {name=rsel dir=inout}
 L 4 100 190 120 190 {}
-T {col} 95 184 0 1 0.2 0.2 {}
-T {@symname} -40 220 0 0 0.3 0.3 {}
+T {rsel} 95 184 0 1 0.2 0.2 {}
+B 5 117.5 207.5 122.5 212.5 {name=col dir=inout}
+L 4 100 210 120 210 {}
+T {col} 95 204 0 1 0.2 0.2 {}
+T {@symname} -40 240 0 0 0.3 0.3 {}
 T {@name} -40 -35 0 0 0.25 0.25 {}

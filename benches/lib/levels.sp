@@ -4,6 +4,7 @@
 .param vinj_level=3.4
 .param vpc_drop=1.9
 .param vnc_level=2.2
+.param vcl_level=1.9
 .param vsref_level=2.8
 .param vrst_level=1.5
 .param vcm_level=1.5
@@ -16,6 +17,8 @@ vpc_src vdd vpc_s {vpc_drop}
 rpc_src vpc_s vpc {level_ohms}
 vnc_src vnc_s 0 {vnc_level}
 rnc_src vnc_s vnc {level_ohms}
+vcl_src vcl_s 0 {vcl_level}
+rcl_src vcl_s vcl {level_ohms}
 vsref_src vsref_s 0 {vsref_level}
 rsref_src vsref_s vsref {level_ohms}
 vrst_src vrst_s 0 {vrst_level}

@@ -1,7 +1,7 @@
 * readout unit bench fixture
 
 * unit and its column reference
-xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vbn vsupp supp vrst rst rsel col readout_unit
+xunit vdd 0 bol1 bol2 bol3 bol4 sel1 sel2 sel3 sel4 vinj vpc vnc vcl vbn vsupp supp vrst rst rsel col readout_unit
 xref vdd 0 vinj vpc vnc vsref blind vbn col column_reference
 
 * estimated loads of the other rows and the column wires
