@@ -127,22 +127,24 @@ foreach target 0 140e-9 260e-9
     quit 1
   end
 
-  * charge at the integration node and the column line, C_INT from the
-  * bench's reference MIM at this corner and sample
+  * charge at the column line, as the specification takes it, and at the
+  * integration node beside it, C_INT from the bench's reference MIM at this
+  * corner and sample
   let cint_pf = @c.xcint_ref.c1[capacitance] * 1e12
   let bias_na = $bias_value
   let cal_code = $code
   let dark_step = dark_end - dark_start
   let signal_step = signal_end - signal_start
-  let charge_pc = (signal_step - dark_step) * cint_pf
-  let error_pct = abs(charge_pc - 5) / 5 * 100
+  let node_charge_pc = (signal_step - dark_step) * cint_pf
+  let node_error_pct = abs(node_charge_pc - 5) / 5 * 100
   let col_dark_step = col_dark_end - col_dark_start
   let col_signal_step = col_signal_end - col_signal_start
-  let column_charge_pc = (col_signal_step - col_dark_step) * cint_pf
+  let charge_pc = (col_signal_step - col_dark_step) * cint_pf
+  let error_pct = abs(charge_pc - 5) / 5 * 100
   let follower_gain = (col_signal_step - col_dark_step) / (signal_step - dark_step)
   echo "bias level $target: $&bias_na nA, code $code"
-  print bias_na cal_code cint_pf dark_step signal_step charge_pc error_pct
-  print col_dark_step col_signal_step column_charge_pc follower_gain
+  print bias_na cal_code cint_pf dark_step signal_step node_charge_pc node_error_pct
+  print col_dark_step col_signal_step charge_pc error_pct follower_gain
 end
 .endc
 

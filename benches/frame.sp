@@ -26,8 +26,10 @@ rrst rst_src rst 500
 vsupp_strobe supp_src 0 pwl(0 0 21u 0 21.01u {vdd} 23u {vdd} 23.01u 0 3320u 0 3320.01u {vdd} 3322u {vdd}
 + 3322.01u 0 7355u 0 7355.01u {vdd} 7357u {vdd} 7357.01u 0)
 rsupp_strobe supp_src supp 500
-vrsel rsel_src 0 pwl(0 0 4300u 0 4300.01u {vdd} 4335u {vdd} 4335.01u 0 8335u 0 8335.01u {vdd} 8370u {vdd}
-+ 8370.01u 0)
+* Read this row in its slot at each frame's reset and at its end, so the column line's step gives
+* the charge.
+vrsel rsel_src 0 pwl(0 0 3300u 0 3300.01u {vdd} 3335u {vdd} 3335.01u 0 4300u 0 4300.01u {vdd} 4335u {vdd}
++ 4335.01u 0 7335u 0 7335.01u {vdd} 7370u {vdd} 7370.01u 0 8335u 0 8335.01u {vdd} 8370u {vdd} 8370.01u 0)
 rrsel rsel_src rsel 500
 
 * channel with its comparator idle
@@ -91,10 +93,12 @@ xrow_seln row_fol row_rsel col 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 xrow_selp col row_rselb row_fol vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1
-vrow_rsel row_rsel_src 0 pwl(0 {vdd} 4299u {vdd} 4299.01u 0 4336u 0 4336.01u {vdd} 8334u {vdd} 8334.01u 0
+vrow_rsel row_rsel_src 0 pwl(0 {vdd} 3299u {vdd} 3299.01u 0 3336u 0 3336.01u {vdd} 4299u {vdd} 4299.01u 0
++ 4336u 0 4336.01u {vdd} 7334u {vdd} 7334.01u 0 7371u 0 7371.01u {vdd} 8334u {vdd} 8334.01u 0
 + 8371u 0 8371.01u {vdd})
 rrow_rsel row_rsel_src row_rsel 500
-vrow_rselb row_rselb_src 0 pwl(0 0 4299u 0 4299.01u {vdd} 4336u {vdd} 4336.01u 0 8334u 0 8334.01u {vdd}
+vrow_rselb row_rselb_src 0 pwl(0 0 3299u 0 3299.01u {vdd} 3336u {vdd} 3336.01u 0 4299u 0 4299.01u {vdd}
++ 4336u {vdd} 4336.01u 0 7334u 0 7334.01u {vdd} 7371u {vdd} 7371.01u 0 8334u 0 8334.01u {vdd}
 + 8371u {vdd} 8371.01u 0)
 rrow_rselb row_rselb_src row_rselb 500
 
@@ -143,19 +147,27 @@ foreach lines still moving
   meas tran dark_last find v(xchan.xunit.nint) at=4330u
   meas tran lit_first find v(xchan.xunit.nint) at=7365u
   meas tran lit_last find v(xchan.xunit.nint) at=8365u
-  meas tran dark_col_low min v(col) from=3330u to=4295u
-  meas tran dark_col_high max v(col) from=3330u to=4295u
+  meas tran dark_col_first find v(col) at=3330u
+  meas tran dark_col_last find v(col) at=4330u
+  meas tran lit_col_first find v(col) at=7365u
+  meas tran lit_col_last find v(col) at=8365u
+  meas tran dark_col_low min v(col) from=3340u to=4295u
+  meas tran dark_col_high max v(col) from=3340u to=4295u
   meas tran dark_vsupp_low min v(vsupp) from=3330u to=4330u
   meas tran dark_vsupp_high max v(vsupp) from=3330u to=4330u
-  meas tran lit_col_low min v(col) from=7365u to=8330u
-  meas tran lit_col_high max v(col) from=7365u to=8330u
+  meas tran lit_col_low min v(col) from=7375u to=8330u
+  meas tran lit_col_high max v(col) from=7375u to=8330u
   meas tran lit_vsupp_low min v(vsupp) from=7365u to=8365u
   meas tran lit_vsupp_high max v(vsupp) from=7365u to=8365u
   let dark_step = dark_last - dark_first
   let lit_step = lit_last - lit_first
+  let dark_col_step = dark_col_last - dark_col_first
+  let lit_col_step = lit_col_last - lit_col_first
   echo "$lines bias_a $&bias" >> frame_record.txt
   echo "$lines dark_step_v $&dark_step" >> frame_record.txt
   echo "$lines lit_step_v $&lit_step" >> frame_record.txt
+  echo "$lines dark_col_step_v $&dark_col_step" >> frame_record.txt
+  echo "$lines lit_col_step_v $&lit_col_step" >> frame_record.txt
   echo "$lines dark_col_low_v $&dark_col_low" >> frame_record.txt
   echo "$lines dark_col_high_v $&dark_col_high" >> frame_record.txt
   echo "$lines dark_vsupp_low_v $&dark_vsupp_low" >> frame_record.txt

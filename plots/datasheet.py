@@ -23,7 +23,7 @@ SIGNAL_AMPS = 5e-9
 TARGET_PC = 5.0
 CHARGE_LEVELS = {"0": "own bias", "140e-9": "140 nA", "260e-9": "260 nA"}
 CHARGE_KEYS = ("bias_na", "cal_code", "cint_pf", "dark_step", "signal_step", "charge_pc", "error_pct",
-               "column_charge_pc", "follower_gain")
+               "node_charge_pc", "follower_gain")
 CHARGE_SAMPLES = 10
 LIMITS = os.path.join(ROOT, "signoff", "penbolo.limits.toml")
 LIMIT_ROWS = {"suppression_low": "max", "suppression_high": "min", "charge": "max"}

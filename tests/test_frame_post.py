@@ -24,6 +24,17 @@ def test_known_answer():
     assert figures["lines_charge_shift_pct"] == pytest.approx(-3.0, abs=1e-9)
 
 
+def test_charge_is_judged_at_the_column():
+    print("frame post: the column's charge is judged, the node's printed beside it")
+    scalars, cases = frame.read_record(os.path.join(CASES, "frame_record_known.txt"))
+    still = frame.case_figures(cases["still"], scalars["cint_f"])
+    moving = frame.case_figures(cases["moving"], scalars["cint_f"])
+    assert still["charge_error_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert still["node_charge_error_pct"] == pytest.approx(2.4, abs=1e-9)
+    assert moving["charge_error_pct"] == pytest.approx(-1.0, abs=1e-9)
+    assert moving["node_charge_error_pct"] == pytest.approx(-0.6, abs=1e-9)
+
+
 def test_runs_not_swapped():
     print("frame post: the moving run's figures come from the moving run")
     figures = figures_of("frame_record_swapped.txt")

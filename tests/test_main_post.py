@@ -63,10 +63,20 @@ def test_column_charge_and_follower_gain(capsys):
     charge = 1.01 * main.SIGNAL * plan.FRAME
     second = main.bolometer_figures(wave, schedule, CINT, 2)
     assert second["follower_gain"] == pytest.approx(0.5, abs=1e-9)
-    assert second["column_charge_pc"] == pytest.approx(0.5 * charge * 1e12, abs=1e-9)
+    assert second["charge_pc"] == pytest.approx(0.5 * charge * 1e12, abs=1e-9)
+    assert second["node_charge_pc"] == pytest.approx(charge * 1e12, abs=1e-9)
     assert second["follower_offset_v"] == pytest.approx(0.9 - 1.5, abs=1e-9)
     assert main.report(wave, schedule, CINT)["follower_gain"] == pytest.approx(0.5, abs=1e-9)
     assert "follower gain 0.9800" in capsys.readouterr().out
+
+
+def test_charge_is_judged_at_the_column():
+    print("main post: a follower gain of 0.98 takes 2 % off the judged charge, not off the node's")
+    wave = synthetic_wave([0.0] * 4, [1.0] * 4, [0] * 4, gains=[0.98] * 4)
+    record = main.bolometer_figures(wave, plan.build(), CINT, 3)
+    assert record["charge_error_pct"] == pytest.approx(100 * (1.01 * 0.98 - 1), abs=1e-6)
+    assert record["node_charge_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert main.report(wave, plan.build(), CINT)["charge_error_pct"] == pytest.approx(1.02, abs=1e-6)
 
 
 def test_lowest_gain_in_both_orders():

@@ -10,7 +10,7 @@ BIAS_RANGE = (195e-9, 205e-9)
 MOVING_SPAN_MIN = 1.5
 STILL_SPAN_MAX = 0.02
 CASES = ("still", "moving")
-FIELDS = ("bias_a", "dark_step_v", "lit_step_v")
+FIELDS = ("bias_a", "dark_step_v", "lit_step_v", "dark_col_step_v", "lit_col_step_v")
 LINES = [f"{frame}_{line}" for frame in ("dark", "lit") for line in ("col", "vsupp")]
 SPANS = [f"{line}_{end}_v" for line in LINES for end in ("low", "high")]
 SCALARS = ("code", "cint_f")
@@ -55,14 +55,20 @@ def check_lines(cases):
 
 
 def case_figures(values, cint):
-    """Return the residual of the dark frame in % of bias and the charge error in % of 5 pC."""
+    """Return the residual of the dark frame in % of bias and the charge errors in % of 5 pC.
+
+    The charge is the column line's step times C_INT; the node's is returned beside it.
+    """
     bias = values["bias_a"]
     if not BIAS_RANGE[0] <= bias <= BIAS_RANGE[1]:
         raise ValueError(f"the bolometer carries {bias * 1e9:.2f} nA, not about 200 nA")
-    charge = cint * (values["lit_step_v"] - values["dark_step_v"])
+    charge = cint * (values["lit_col_step_v"] - values["dark_col_step_v"])
+    node_charge = cint * (values["lit_step_v"] - values["dark_step_v"])
+    expected = SIGNAL * FRAME
     return {
         "residual_pct": 100 * cint * values["dark_step_v"] / FRAME / bias,
-        "charge_error_pct": 100 * (charge - SIGNAL * FRAME) / (SIGNAL * FRAME),
+        "charge_error_pct": 100 * (charge - expected) / expected,
+        "node_charge_error_pct": 100 * (node_charge - expected) / expected,
     }
 
 
@@ -80,7 +86,8 @@ def report(scalars, cases):
         print(f"frame: {case} lines, bias {values['bias_a'] * 1e9:.2f} nA, "
               f"column {values['dark_col_low_v']:.3f} to {values['dark_col_high_v']:.3f} V, "
               f"VSupp {values['dark_vsupp_low_v']:.3f} to {values['dark_vsupp_high_v']:.3f} V in the dark frame, "
-              f"residual {results[case]['residual_pct']:+.4f} %, charge {results[case]['charge_error_pct']:+.3f} %")
+              f"residual {results[case]['residual_pct']:+.4f} %, charge {results[case]['charge_error_pct']:+.3f} % "
+              f"at the column, {results[case]['node_charge_error_pct']:+.3f} % at the node")
     moving, still = results["moving"], results["still"]
     return {
         "residual_pct": abs(moving["residual_pct"]),

@@ -69,11 +69,14 @@ def bolometer_figures(wave, schedule, cint, bolometer):
     if abs(bias - target) > TARGET_TOLERANCE:
         raise ValueError(f"bolometer {bolometer} carries {bias * 1e9:.2f} nA, not its {target * 1e9:.0f} nA")
 
+    # The charge is the column line's step times C_INT; the node's is printed beside it.
     residual = cint * steps[False] / plan.FRAME
-    charge = cint * (steps[True] - steps[False])
-    column_charge = cint * (column_steps[True] - column_steps[False])
-    if charge <= 0:
-        raise ValueError(f"bolometer {bolometer} integrated no signal charge ({charge} C)")
+    node_charge = cint * (steps[True] - steps[False])
+    charge = cint * (column_steps[True] - column_steps[False])
+    if node_charge <= 0 or charge <= 0:
+        raise ValueError(f"bolometer {bolometer} integrated no signal charge ({node_charge} C at the node, "
+                         f"{charge} C at the column)")
+    expected = SIGNAL * plan.FRAME
     return {
         "bolometer": bolometer,
         "v_bol": at(wave, f"v(bol{bolometer})", dark.first_sample),
@@ -81,9 +84,10 @@ def bolometer_figures(wave, schedule, cint, bolometer):
         "code": code_at(wave, search_end),
         "residual_pct": 100 * residual / bias,
         "charge_pc": charge * 1e12,
-        "charge_error_pct": 100 * (charge - SIGNAL * plan.FRAME) / (SIGNAL * plan.FRAME),
-        "column_charge_pc": column_charge * 1e12,
-        "follower_gain": column_charge / charge,
+        "charge_error_pct": 100 * (charge - expected) / expected,
+        "node_charge_pc": node_charge * 1e12,
+        "node_charge_error_pct": 100 * (node_charge - expected) / expected,
+        "follower_gain": charge / node_charge,
         "follower_offset_v": at(wave, "v(col)", dark.first_sample) - at(wave, "v(xchan.xunit.nint)", dark.first_sample),
     }
 
@@ -112,8 +116,9 @@ def report(wave, schedule, cint):
     for record in records:
         print(f"bolometer {record['bolometer']}: {record['v_bol']:.4f} V, {record['bias_na']:.2f} nA, "
               f"code {record['code']}, residual {record['residual_pct']:+.3f} %, "
-              f"charge {record['charge_pc']:.4f} pC ({record['charge_error_pct']:+.2f} %), "
-              f"at the column {record['column_charge_pc']:.4f} pC, follower gain {record['follower_gain']:.4f}, "
+              f"charge at the column {record['charge_pc']:.4f} pC ({record['charge_error_pct']:+.2f} %), "
+              f"at the node {record['node_charge_pc']:.4f} pC ({record['node_charge_error_pct']:+.2f} %), "
+              f"follower gain {record['follower_gain']:.4f}, "
               f"offset {record['follower_offset_v']:+.4f} V")
     return {
         "residual_pct": abs(worst([r["residual_pct"] for r in records])),
