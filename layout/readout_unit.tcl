@@ -17,6 +17,8 @@ set triode_w     0.42
 set triode_l     20
 set cint_side    40.6
 set csupp_side   22.4
+set clamp_w      2
+set clamp_l      1
 
 # The MIM top plates are contacted over a tenth of their area. Magic's
 # extraction counts the metal4 over a plate against metal3 once more on top
@@ -26,6 +28,19 @@ set mim_contact_pct 10
 # dummies at the ends of the mirror rows and above and below them
 set dummy_l      1
 set dummy_row_w  1
+
+# Pitch of the array. Column lines run top to bottom on metal5, row lines
+# edge to edge on metal4 (metal1 and metal2 along the bottom edge), so that
+# the cell abuts its neighbours. Wells and devices keep 1 um from the edges.
+set cell 100.0
+set y_rsel  0.5     ;# metal1
+set y_col   1.2     ;# metal2, to its column
+set y_vbn   1.7     ;# metal1, to its column
+set y_vsupp 2.2     ;# metal2, to its column
+set row_y [dict create vss 46.3 rst 47.5 vrst 48.5 vnc 49.5 vcl 50.6 supp 51.8 \
+  vpc 53.0 vdd 57.5 sel4 84.2 sel3 85.15 sel2 86.1 sel1 87.05 vinj 92.7]
+set col_x [dict create vdd 2.0 vbn 5.2 vss 8.4 vsupp 11.6 col 14.8]
+set col_w 1.6
 
 units microns
 snap internal
@@ -54,6 +69,25 @@ proc via {cut lower upper x y} {
 proc v1 {x y} {via via1 m1 m2 $x $y}
 proc v2 {x y} {via via2 m2 m3 $x $y}
 proc v3 {x y} {via via3 m3 m4 $x $y}
+proc v4 {x y} {
+  pad m4 $x $y 1.2
+  pad m5 $x $y 1.6
+  pad via4 $x $y 1.2
+}
+
+# run a row line on metal4 and a column line on metal5 across the cell
+proc row {name} {
+  global row_y cell
+  rect m4 0 [expr {[dict get $row_y $name] - 0.2}] $cell [expr {[dict get $row_y $name] + 0.2}]
+}
+proc column {name} {
+  global col_x col_w cell
+  set h [expr {$col_w / 2.0}]
+  set x [dict get $col_x $name]
+  rect m5 [expr {$x - $h}] 0 [expr {$x + $h}] $cell
+}
+proc RY {name} {global row_y; return [dict get $row_y $name]}
+proc CX {name} {global col_x; return [dict get $col_x $name]}
 proc mc {x y} {
   pad li $x $y
   pad m1 $x $y
@@ -162,7 +196,7 @@ set chain_n [expr {$mirror_n / 2}]
 if {$mirror_n % 2} {error "mirror_n must be even"}
 set pitch [expr {$mirror_l + 0.29}]
 set chain_len [expr {$chain_n * $pitch + 0.29}]
-set mx1 95.0
+set mx1 94.0
 set mx0 [expr {$mx1 - $chain_len}]
 set mxc [expr {($mx0 + $mx1) / 2.0}]
 
@@ -279,10 +313,10 @@ vw m2 $xlink $yq23 $y3
 
 # place the cascodes below, sources on the left
 set y_cas [expr {$y_tb - 0.6 - 4.3}]
-mos MCO pfet $casc_w $casc_l [expr {99.0 - $casc_l / 2.0 - 0.145}] $y_cas
+mos MCO pfet $casc_w $casc_l [expr {98.0 - $casc_l / 2.0 - 0.145}] $y_cas
 mos MCI pfet $casc_w $casc_l [expr {[T MCO x] - 11.0}] $y_cas
-rect nwell [expr {[T MCI l] - 1.0}] [expr {[T MCI b] - 0.6}] 99.9 [expr {$y_tt + 0.95}]
-rect nwell [expr {$xdl - 1.3}] [expr {$y_tb - 1.6}] 99.9 [expr {$y_tt + 0.95}]
+rect nwell [expr {[T MCI l] - 1.0}] [expr {[T MCI b] - 0.6}] 98.9 [expr {$y_tt + 0.95}]
+rect nwell [expr {$xdl - 1.3}] [expr {$y_tb - 1.6}] 98.9 [expr {$y_tt + 0.95}]
 
 # join the output stack to its cascode
 lw m2 $xpad $y3 $x_npco [expr {$y_cas + 1.0}]
@@ -306,12 +340,18 @@ vw m2 [T MCI r] $ynd $y_cas
 v1 [T MCI r] $y_cas
 
 # cascode gates
-rect m1 [expr {[T MCI lg] - 0.1}] [expr {[T MCI b] - 0.115}] 100.0 [expr {[T MCI b] + 0.115}]
+rect m1 [expr {[T MCI lg] - 0.1}] [expr {[T MCI b] - 0.115}] 99.6 [expr {[T MCI b] + 0.115}]
+dict set row_y vpc [T MCI b]
+v1 99.3 [RY vpc]
+v2 99.3 [RY vpc]
+v3 99.3 [RY vpc]
+row vpc
 
 # ------------------------------------------------------------------
 # bolometer inputs: injection, select, select inverters and the idle NOR
 
 set xcol {5.0 14.5 24.0 33.5}
+set y_bol {99.0 97.9 96.8 96.0}   ;# metal4 from the injection sources
 set y_inj 95.0
 set y_n2 89.0
 set y_sel 83.0
@@ -326,9 +366,12 @@ foreach k {1 2 3 4} {
   mos MSI${k}P pfet 2 0.5 [expr {$x - 1.8}] $y_inv
   mos MNR${k}P pfet 2 0.5 [expr {$x + 2.2}] $y_nor
 
-  # take the bolometer terminal to the top edge
+  # take the bolometer terminal up to metal4
   sd MINJ$k l
-  vw m2 [T MINJ$k l] $y_inj 99.8
+  set yb [lindex $y_bol [expr {$k - 1}]]
+  vw m2 [T MINJ$k l] $y_inj $yb
+  v2 [T MINJ$k l] $yb
+  v3 [T MINJ$k l] $yb
 
   # join the injection drain and the select switch
   sd MINJ$k r
@@ -347,9 +390,9 @@ foreach k {1 2 3 4} {
   rect m1 [expr {$xs - 0.3}] [expr {$ysq - 0.115}] [T MNR${k}P rg] [expr {$ysq + 0.115}]
   v1 $xs $ysq
   vw m2 $xs $ysn $ysq
-  set ysm [expr {88.0 - 0.95 * $k}]
+  set ysm [RY sel$k]
   v2 $xs $ysm
-  hw m3 0.2 $xs $ysm
+  v3 $xs $ysm
 
   # drive the select gate
   sd MSI${k}N r
@@ -379,8 +422,12 @@ foreach k {1 2 3 4} {
   v2 [T MNR${k}N r] $y_n2
 }
 
-# injection gates
-rect m1 0.2 [expr {[T MINJ1 b] - 0.115}] [expr {[T MINJ4 rg]}] [expr {[T MINJ1 b] + 0.115}]
+# injection gates, up to their row
+dict set row_y vinj [T MINJ1 b]
+rect m1 0.8 [expr {[T MINJ1 b] - 0.115}] [expr {[T MINJ4 rg]}] [expr {[T MINJ1 b] + 0.115}]
+v1 1.2 [RY vinj]
+v2 1.2 [RY vinj]
+v3 1.2 [RY vinj]
 
 # chain the NOR's series PMOS
 sd MNR1P l
@@ -400,9 +447,9 @@ hw m3 [T MSEL1 r] $mxc $y_sel
 v2 $mxc $y_sel
 
 # tap and well the inputs
-ptap 0.4 90.7 38.0 91.3
-rect nwell 0.2 67.6 40.0 85.2
-ntap 0.6 68.7 39.6 69.3
+ptap 1.0 90.7 38.0 91.3
+rect nwell 1.0 67.6 40.0 85.2
+ntap 1.6 68.7 39.6 69.3
 
 # ------------------------------------------------------------------
 # capacitors
@@ -448,25 +495,36 @@ rect m4 [expr {$x_hub - 0.3}] [expr {$ci_top - 0.9}] [expr {$x_hub + 0.3}] 45.1
 v2 $x_hub 44.8
 v3 $x_hub 44.8
 
-# take gates and vrst over C_INT's top edge onto metal3
+# take gates and vrst over C_INT's top edge up to their rows
 set yg [gate MSC t]
-vw m2 [T MSC x] $yg 49.5
-v2 [T MSC x] 49.5
-hw m3 0.2 [T MSC x] 49.5
+vw m2 [T MSC x] $yg [RY vnc]
+v2 [T MSC x] [RY vnc]
+v3 [T MSC x] [RY vnc]
 set yg [gate MRST t]
-vw m2 [T MRST x] $yg 47.5
-v2 [T MRST x] 47.5
-hw m3 0.2 [T MRST x] 47.5
+vw m2 [T MRST x] $yg [RY rst]
+v2 [T MRST x] [RY rst]
+v3 [T MRST x] [RY rst]
 v1 $x_vb $y_top
-vw m2 $x_vb $y_top 48.5
-v2 $x_vb 48.5
-hw m3 0.2 $x_vb 48.5
+vw m2 $x_vb $y_top [RY vrst]
+v2 $x_vb [RY vrst]
+v3 $x_vb [RY vrst]
 set yg [gate MIDLE t]
 vw m2 [T MIDLE x] $yg 46.5
 v2 [T MIDLE x] 46.5
 hw m3 $x_idle [T MIDLE x] 46.5
 v2 $x_idle 46.5
 vw m2 $x_idle 46.5 $y_nor
+
+# clamp from vdd onto nint beside the idle switch, source on the left
+mos MCL nfet $clamp_w $clamp_l [expr {[T MIDLE r] + 1.4 + $clamp_l / 2.0}] $y_top
+hw m1 [T MIDLE r] [T MCL l] $y_top
+set yg [gate MCL t]
+vw m2 [T MCL x] $yg [RY vcl]
+v2 [T MCL x] [RY vcl]
+v3 [T MCL x] [RY vcl]
+set x_cd [stub MCL r 0.8]
+vw m2 $x_cd $y_top 45.9
+v2 $x_cd 45.9
 
 # sink mirror rows in a serpentine
 set sink_x [expr {57.6 + 0.29 + $sink_l / 2.0}]
@@ -506,7 +564,10 @@ for {set i 1} {$i < $sink_n} {incr i} {
 }
 set yg [gate MSM1 t]
 set yb [gate MSM$sink_n b]
-vw m2 $sink_x $yg 0.3
+vw m2 $sink_x $yg 2.6
+v1 $sink_x 2.6
+vw m1 $sink_x 2.6 $y_vbn
+hw m1 $sink_x [CX vbn] $y_vbn
 
 # tap above and below the sink rows
 set y_ptt [expr {$y_s1 + $sink_w / 2.0 + 1.2}]
@@ -552,13 +613,17 @@ v1 $x_h1 [expr {$y_cas - 0.8}]
 vw m2 $x_h1 [expr {$y_cas - 0.8}] 44.8
 
 # tie drain and well ring to vdd down the right edge
-set x_vdd 98.4
+set x_vdd 97.4
 v1 $x_vdd [expr {$y_tb - 0.3}]
 vw m2 $x_vdd [expr {$y_tb - 0.3}] 3.9
 v1 [expr {$fx + 0.645}] $fy
 mc [expr {[lindex $dnw 2] + 0.03}] $fy
 v1 [expr {[lindex $dnw 2] + 0.03}] $fy
 hw m2 [expr {$fx + 0.645}] $x_vdd $fy
+
+# clamp drain over C_INT's top edge to vdd
+hw m3 $x_cd $x_vdd 45.9
+v2 $x_vdd 45.9
 
 # ------------------------------------------------------------------
 # row select gate and its inverter under C_INT
@@ -568,8 +633,8 @@ mos MRSN nfet 4 0.5 $rs_x 22.0
 mos MRSP pfet 8 0.5 $rs_x 9.0
 mos MRIN nfet 1 0.5 94.5 22.0
 mos MRIP pfet 2 0.5 94.5 9.0
-rect nwell 83.0 3.0 99.6 15.6
-ntap 84.0 3.6 99.0 4.2
+rect nwell 83.0 3.0 98.9 15.6
+ntap 84.0 3.6 98.4 4.2
 ptap 81.0 26.0 98.0 26.6
 
 # bring nfol down the left side
@@ -581,14 +646,17 @@ vw m2 $x_nfol $fy 9.0
 # take col down to the bottom edge
 set x_col [stub MRSN r 1.0]
 stub MRSP r 1.0
-vw m2 $x_col 22.0 0.3
+vw m2 $x_col 22.0 $y_col
+hw m2 $x_col [CX col] $y_col
 
 # drive the gates, rsel from the bottom edge
 set yr [T MRSN b]
 rect m1 81.0 [expr {$yr - 0.115}] [expr {[T MRIN rg]}] [expr {$yr + 0.115}]
 rect m1 [T MRIN lg] [expr {$yr - 0.115}] [T MRIN rg] [T MRIN b]
 v1 81.0 $yr
-vw m2 81.0 $yr 0.3
+vw m2 81.0 $yr 2.6
+v1 81.0 2.6
+vw m1 81.0 2.6 $y_rsel
 v1 94.5 $yr
 set yg [gate MRIP t]
 vw m2 94.5 $yr $yg
@@ -702,7 +770,8 @@ rect m3 [expr {$x_nh + 0.9}] 6.6 $x_sh 17.6
 # take vsupp down the left side, with a vss shield between it and nhold
 set x_vs [listub MSPN l -1.6]
 listub MSPP l -1.6
-vw m2 $x_vs 16.0 0.3
+vw m2 $x_vs 16.0 $y_vsupp
+hw m2 $x_vs [CX vsupp] $y_vsupp
 vw m2 $sp_x 17.0 3.1 1.0
 v1 $sp_x 3.1
 lw m2 $x_pt [expr {$y_pt + 0.3}] $sp_x 17.0
@@ -720,10 +789,14 @@ foreach name {MSPN MSPP} {
 set yb [T MSIN b]
 rect m1 [T MSIN lg] [expr {$yb - 0.115}] [T MSPN rg] [expr {$yb + 0.115}]
 rect m1 [T MSPN lg] [expr {$yb - 0.115}] [T MSPN rg] [T MSPN b]
-set yg [gate MSIN b]
 set yt [gate MSIP b]
-vw m2 22.0 [expr {$yg}] 0.3
 vw m2 22.0 [gate MSIN t] $yt
+
+# take supp up to its row
+set yg [gate MSIP t]
+vw m2 22.0 $yg [RY supp]
+v2 22.0 [RY supp]
+v3 22.0 [RY supp]
 
 # drive suppb above the switch
 set x_sb [stub MSIN r 0.8]
@@ -745,34 +818,93 @@ vw m2 $xdl [expr {$y_tb - 0.3}] 50.5
 v1 $xdl [expr {$y_tb - 0.3}]
 v2 $xdl 50.5
 hw m3 24.0 $xdl 50.5
+v2 $xdl [RY vdd]
+v3 $xdl [RY vdd]
 v2 24.0 50.5
 vw m2 24.0 50.5 20.8
 v1 24.0 20.8
 hw m1 $xdl 39.6 69.0
 
 # run vss down the left edge
-vw m2 0.8 91.0 3.1
-v1 0.8 91.0
-v1 0.8 3.1
-hw m1 0.8 18.3 3.1
+vw m2 1.4 91.0 3.1
+v1 1.4 91.0
+v1 1.4 3.1
+hw m1 1.4 18.3 3.1
+
+# ------------------------------------------------------------------
+# lines across the cell
+
+foreach name [dict keys $row_y] {row $name}
+foreach name [dict keys $col_x] {column $name}
+rect m1 0 [expr {$y_rsel - 0.2}] $cell [expr {$y_rsel + 0.2}]
+
+# column lines down from their wires along the bottom edge
+v2 [CX col] $y_col
+v3 [CX col] $y_col
+v4 [CX col] $y_col
+v2 [CX vsupp] $y_vsupp
+v3 [CX vsupp] $y_vsupp
+v4 [CX vsupp] $y_vsupp
+v1 [CX vbn] $y_vbn
+v2 [CX vbn] $y_vbn
+v3 [CX vbn] $y_vbn
+v4 [CX vbn] $y_vbn
+
+# supplies: vdd row and column, vss rail to its column and row
+v4 [CX vdd] [RY vdd]
+set y_vsc 60.0
+hw m2 1.4 [CX vss] $y_vsc
+v2 [CX vss] $y_vsc
+v3 [CX vss] $y_vsc
+v4 [CX vss] $y_vsc
+v4 [CX vss] [RY vss]
+
+# one bolometer contact in each quadrant on metal5
+set bol_pad 3.0
+set bol_at {{40.0 97.5} {70.0 97.5} {25.0 46.0} {55.0 46.0}}
+proc contact {x y} {
+  global bol_pad
+  pad m5 $x $y $bol_pad
+}
+# bol1 and bol2 along the top on metal4
+foreach k {1 2} {
+  lassign [lindex $bol_at [expr {$k - 1}]] xp yp
+  set yb [lindex $y_bol [expr {$k - 1}]]
+  hw m4 [T MINJ$k l] $xp $yb
+  v4 $xp $yb
+  contact $xp $yp
+}
+# bol3 and bol4 down to the lower quadrants on metal5
+foreach k {3 4} dx {1.6 1.6} {
+  lassign [lindex $bol_at [expr {$k - 1}]] xp yp
+  set yb [lindex $y_bol [expr {$k - 1}]]
+  set xv [expr {[T MINJ$k l] + $dx}]
+  hw m4 [T MINJ$k l] $xv $yb
+  v4 $xv $yb
+  vw m5 $xv $yb $yp 1.6
+  hw m5 $xv $xp $yp 1.6
+  contact $xp $yp
+}
 
 # ------------------------------------------------------------------
 # ports in the symbol's order, and the inner nets
 
-pin vdd m1 [expr {$mxc}] [expr {$y_tt + 0.3}] 1
-pin vss m1 1.0 3.1 2
-foreach k {1 2 3 4} {pin bol$k m2 [T MINJ$k l] 99.6 [expr {$k + 2}]}
-foreach k {1 2 3 4} {pin sel$k m3 0.4 [expr {88.0 - 0.95 * $k}] [expr {$k + 6}]}
-pin vinj m1 0.4 [T MINJ1 b] 11
-pin vpc m1 99.7 [T MCI b] 12
-pin vnc m3 0.4 49.5 13
-pin vbn m2 $sink_x 0.5 14
-pin vsupp m2 $x_vs 0.5 15
-pin supp m2 22.0 0.5 16
-pin vrst m3 0.4 48.5 17
-pin rst m3 0.4 47.5 18
-pin rsel m2 81.0 0.5 19
-pin col m2 $x_col 0.5 20
+pin vdd m5 [CX vdd] 50.0 1
+pin vss m5 [CX vss] 50.0 2
+foreach k {1 2 3 4} {
+  lassign [lindex $bol_at [expr {$k - 1}]] xp yp
+  pin bol$k m5 $xp $yp [expr {$k + 2}]
+}
+foreach k {1 2 3 4} {pin sel$k m4 50.0 [RY sel$k] [expr {$k + 6}]}
+set index 10
+foreach name {vinj vpc vnc vcl} {pin $name m4 50.0 [RY $name] [incr index]}
+pin vbn m5 [CX vbn] 50.0 [incr index]
+pin vsupp m5 [CX vsupp] 50.0 [incr index]
+pin supp m4 50.0 [RY supp] [incr index]
+pin vrst m4 50.0 [RY vrst] [incr index]
+pin rst m4 50.0 [RY rst] [incr index]
+pin rsel m1 50.0 $y_rsel [incr index]
+pin col m5 [CX col] 50.0 [incr index]
 probe nint m2 $x_hub 41.0
 probe nhold m2 31.0 $y_nh
 probe ndiode m3 40.0 $y_sel
