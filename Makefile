@@ -1,6 +1,6 @@
 # penbolo build
 
-CELLS := readout_unit column_reference column_comparator
+CELLS := readout_unit column_reference column_comparator readout_tile
 BUILD := build
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON ?= python3
@@ -9,13 +9,13 @@ PYTHON ?= python3
 
 all: netlist rtl bench layout
 
-# netlist leaf cells
+# netlist the cells, uncommenting the subcircuit header and its continuation lines
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	xschem $(XSCHEM_FLAGS) -o $(BUILD)/xschem/tmp_$* $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $(BUILD)/xschem/tmp_$*/$*.spice > $@
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' $(BUILD)/xschem/tmp_$*/$*.spice > $@
 	@rm -rf $(BUILD)/xschem/tmp_$*
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
