@@ -25,7 +25,11 @@ layout-png: layout
 	@test -s $(BUILD)/layout/readout_tile.gds || { echo "layout-png: readout_tile.gds was not written"; exit 1; }
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/readout_tile.gds doc/layout_tile.png
 
-# print the extracted coupling onto the hold node
-coupling: netlist layout
-	signoff extract signoff/readout_unit.toml
-	$(PYTHON) layout/coupling.py $(BUILD)/extracted/readout_unit.spice
+# extract the unit among its eight neighbours and print the coupling onto its hold and integration nodes
+coupling: layout
+	rm -rf $(BUILD)/coupling
+	mkdir -p $(BUILD)/coupling
+	cd $(BUILD)/coupling && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/array_extract.tcl > extract.log 2>&1 < /dev/null
+	@if grep -E '^Error|error parsing|invalid command|no such node' $(BUILD)/coupling/extract.log; then echo "coupling: the extraction failed"; exit 1; fi
+	@test -s $(BUILD)/coupling/readout_array.spice || { echo "coupling: readout_array.spice was not written"; exit 1; }
+	$(PYTHON) layout/coupling.py --array $(BUILD)/coupling/readout_array.spice

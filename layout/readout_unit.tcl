@@ -37,8 +37,9 @@ set y_rsel  0.5     ;# metal1
 set y_col   1.2     ;# metal2, to its column
 set y_vbn   1.7     ;# metal1, to its column
 set y_vsupp 2.2     ;# metal2, to its column
+set y_shield 1.8    ;# metal2 on vss from here to C_SUPP, over col
 set row_y [dict create vss 46.3 rst 47.5 vrst 48.5 vnc 49.5 vcl 50.6 supp 51.8 \
-  vpc 53.0 vdd 57.5 sel4 84.2 sel3 85.15 sel2 86.1 sel1 87.05 vinj 92.7]
+  vpc 53.0 vdd 99.0 sel4 84.2 sel3 85.15 sel2 86.1 sel1 87.05 vinj 92.7]
 set col_x [dict create vdd 2.0 vbn 5.2 vss 8.4 vsupp 11.6 col 14.8]
 set col_w 1.6
 
@@ -341,17 +342,16 @@ v1 [T MCI r] $y_cas
 
 # cascode gates
 rect m1 [expr {[T MCI lg] - 0.1}] [expr {[T MCI b] - 0.115}] 99.6 [expr {[T MCI b] + 0.115}]
-dict set row_y vpc [T MCI b]
-v1 99.3 [RY vpc]
+v1 99.3 [T MCI b]
+vw m2 99.3 [T MCI b] [RY vpc]
 v2 99.3 [RY vpc]
 v3 99.3 [RY vpc]
-row vpc
 
 # ------------------------------------------------------------------
 # bolometer inputs: injection, select, select inverters and the idle NOR
 
 set xcol {5.0 14.5 24.0 33.5}
-set y_bol {99.0 97.9 96.8 96.0}   ;# metal4 from the injection sources
+set y_bol {94.0 95.2 96.5 96.5}   ;# metal4 from the injection sources
 set y_inj 95.0
 set y_n2 89.0
 set y_sel 83.0
@@ -369,7 +369,7 @@ foreach k {1 2 3 4} {
   # take the bolometer terminal up to metal4
   sd MINJ$k l
   set yb [lindex $y_bol [expr {$k - 1}]]
-  vw m2 [T MINJ$k l] $y_inj $yb
+  vw m2 [T MINJ$k l] $y_inj $yb 0.6
   v2 [T MINJ$k l] $yb
   v3 [T MINJ$k l] $yb
 
@@ -767,6 +767,9 @@ rect m3 [expr {$x_vs0 - 0.6}] [expr {$y_nh + 0.9}] $x_sh 17.6
 rect m3 [expr {$x_vs0 - 0.6}] 6.6 [expr {$x_nh - 0.9}] 17.6
 rect m3 [expr {$x_nh + 0.9}] 6.6 $x_sh 17.6
 
+# shield col from C_SUPP's top plate along the bottom edge
+rect m2 [expr {$sp_x - 0.5}] $y_shield [expr {$cs_x + $csupp_side / 2.0 + 2.0}] 2.6
+
 # take vsupp down the left side, with a vss shield between it and nhold
 set x_vs [listub MSPN l -1.6]
 listub MSPP l -1.6
@@ -818,8 +821,14 @@ vw m2 $xdl [expr {$y_tb - 0.3}] 50.5
 v1 $xdl [expr {$y_tb - 0.3}]
 v2 $xdl 50.5
 hw m3 24.0 $xdl 50.5
-v2 $xdl [RY vdd]
-v3 $xdl [RY vdd]
+
+# vdd row along the top edge from the mirror's top n-tap, where it
+# keeps the bolometer lines away from C_SUPP in the unit above
+set x_vt [expr {$xdl + 8.0}]
+v1 $x_vt [expr {$y_tt + 0.3}]
+vw m2 $x_vt [expr {$y_tt + 0.3}] [RY vdd]
+v2 $x_vt [RY vdd]
+v3 $x_vt [RY vdd]
 v2 24.0 50.5
 vw m2 24.0 50.5 20.8
 v1 24.0 20.8
@@ -866,12 +875,13 @@ proc contact {x y} {
   global bol_pad
   pad m5 $x $y $bol_pad
 }
-# bol1 and bol2 along the top on metal4
+# bol1 and bol2 on metal4 below the vdd row
 foreach k {1 2} {
   lassign [lindex $bol_at [expr {$k - 1}]] xp yp
   set yb [lindex $y_bol [expr {$k - 1}]]
   hw m4 [T MINJ$k l] $xp $yb
   v4 $xp $yb
+  vw m5 $xp $yb $yp 1.6
   contact $xp $yp
 }
 # bol3 and bol4 down to the lower quadrants on metal5
@@ -909,6 +919,19 @@ probe nint m2 $x_hub 41.0
 probe nhold m2 31.0 $y_nh
 probe ndiode m3 40.0 $y_sel
 probe nsrc m1 55.0 $y_nsrc
+
+# name the other inner nets after the schematic, for the coupling count
+foreach k {1 2 3 4} {
+  probe nd$k m2 [T MINJ$k r] 90.0
+  probe selb$k m2 [T MSI${k}N r] 80.0
+}
+probe idle m2 $x_idle 60.0
+probe suppb m2 $x_sb 12.0
+probe rselb m2 $x_rb 15.0
+probe nfol m2 $x_nfol 30.0
+probe nsd m2 [T MSC l] 38.0
+probe npci m2 $x_npci [expr {$y4 - 3.0}]
+probe npco m2 $x_npco [expr {$y3 - 3.0}]
 
 select top cell
 writeall force
