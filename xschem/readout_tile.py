@@ -71,7 +71,8 @@ def symbol():
              "G {}\nV {}\nS {}\nE {}\n",
              f"L 4 -140 -10 140 -10 {{}}\nL 4 -140 {height} 140 {height} {{}}\n",
              f"L 4 -140 -10 -140 {height} {{}}\nL 4 140 -10 140 {height} {{}}\n",
-             f"T {{readout_tile}} -40 -30 0 0 0.3 0.3 {{}}\n"]
+             f"T {{readout_tile}} -40 -30 0 0 0.3 0.3 {{}}\n",
+             f"T {{{NOTE}}} -140 {height + 10} 0 0 0.15 0.15 {{}}\n"]
     for index, name in enumerate(names):
         side = -1 if index < half else 1
         y = 10 + 20 * (index if index < half else index - half)

@@ -12,6 +12,7 @@ L 4 -140 490 140 490 {}
 L 4 -140 -10 -140 490 {}
 L 4 140 -10 140 490 {}
 T {readout_tile} -40 -30 0 0 0.3 0.3 {}
+T {written by xschem/readout_tile.py, edit that script instead} -140 500 0 0 0.15 0.15 {}
 B 5 -162.5 7.5 -157.5 12.5 {name=vdd dir=inout}
 L 4 -160 10 -140 10 {}
 T {vdd} -135 4 0 0 0.2 0.2 {}

@@ -110,7 +110,8 @@ Run the tests of the project's measurement code (it installs pytest first):
 
     make test
 
-Draw the readout unit into build/layout/, or print the extracted coupling onto its hold node:
+Draw the readout unit and its 2 x 2 tile into build/layout/, or print the extracted coupling onto the unit's hold
+and integration nodes among its eight neighbours:
 
     make layout
     make coupling
@@ -130,15 +131,15 @@ corner and record the search and transfer on it:
     make model-records
 
 `make signoff` runs every check of `signoff/penbolo.toml` at every corner, and `signoff run
-signoff/readout_unit.toml` signs off the drawn unit alone. Items that are not met or not built
+signoff/readout_unit.toml` signs off the drawn unit alone, and `signoff run signoff/readout_tile.toml` the tile of four. Items that are not met or not built
 yet are listed in `signoff/pending`, each with its reason.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: readout_unit, column_reference, column_comparator |
-| layout/ | readout_unit.tcl, the Magic script of the unit, and its coupling and plot scripts |
+| xschem/ | leaf cells: readout_unit, column_reference, column_comparator; readout_tile, four units, with its writer |
+| layout/ | readout_unit.tcl and readout_tile.tcl, the Magic scripts of the unit and its tile, and the coupling and plot scripts |
 | spice/ | channel.spice, the level above the leaf cells |
 | rtl/ | penbolo_search.sv, the VSupp search logic |
 | tb/ | the search logic's self-checking bench around the model, its reset test and their runners |

@@ -287,7 +287,7 @@ extracted unit, and +0.088 %, +0.120 % and +0.175 % on the schematic.
 
 ![Layout of the readout unit](layout.png)
 
-The readout unit as drawn by layout/readout_unit.tcl, 100.0 um x 99.9 um, rendered by `make layout-png`. The
+The readout unit as drawn by layout/readout_unit.tcl, 100 um x 100 um, rendered by `make layout-png`. The
 readout unit layout note describes the floorplan.
 
 ## Results
@@ -443,7 +443,7 @@ specification is built and met in the CI run of 5c4197b.
   corner, so at ff_hot they stay 0.5 V below vdd.
 - The diode-loop phase margins (83 degrees or more) were run with vnc at 2.4 V and not again at 2.2 V.
 - The mirror ratio row of the unit runs without mismatch samples. The extracted coupling onto the hold node
-  (0.324 fC against 0.5 fC) is checked by `make coupling`, not by a sign-off row.
+  (0.427 fC against 0.5 fC, the unit among its eight neighbours in `make coupling`) is not a sign-off row.
 - The figures for more mismatch samples and for the crossings of process, supply, temperature and passives
   are in the crossing and mismatch records, made outside CI: worst charge 1.43 % over 100 samples at tt, 2.04 % over ten samples
   at ff_hot, and every row met at the four crossings.
