@@ -70,7 +70,7 @@ The tile places the unit four times, with its origin at (0, 0), (100, 0), (0, 10
 | row lines | sel1 to sel4, vinj, vpc, vnc, vcl, supp, vrst, rst, rsel with _rowR | 24 |
 | column lines | vbn, vsupp, col with _columnC | 6 |
 
-Row 0 is the bottom row and column 0 the left column. `xschem/readout_tile.sch` holds the same four units and is written, with its symbol, by `xschem/readout_tile.py`.
+Row 0 is the bottom row and column 0 the left column. `xschem/readout_tile.sch` holds the same four units and is written, with its symbol, by `xschem/readout_tile.py`. Its instances are x00, x01, x10 and x11 (row, then column), so `signoff extract signoff/readout_tile.toml readout_tile` names a unit's inner nets after them (x10_nint, x10_nhold).
 
 ![Readout tile layout](../layout_tile.png)
 
