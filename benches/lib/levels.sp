@@ -3,10 +3,10 @@
 * level values
 .param vinj_level=3.4
 .param vpc_drop=1.9
-.param vnc_level=2.2
+.param vnc_level=1.8
 .param vcl_level=1.9
 .param vsref_level=2.8
-.param vrst_level=1.5
+.param vrst_level=2.0
 .param vcm_level=1.5
 .param level_ohms=1k
 
