@@ -4,13 +4,15 @@ RECORD_JOBS ?= 2
 RECORDS := $(BUILD)/records
 
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_high_rc
+# more signoff sim options for the crossings, such as --schematic while a layout is redrawn
+CROSSING_FLAGS ?=
 
 .PHONY: crossings charge-samples-100 mismatch-corners model-records
 
 # run each block's shortest bench once at the crossings of the ranges
 crossings: all
 	signoff sim benches/crossings.toml charge range swing suppression comparator \
-		--corner $(CROSSING_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(RECORDS)/crossings
+		--corner $(CROSSING_CORNERS) --samples 0 $(CROSSING_FLAGS) -j $(RECORD_JOBS) --out $(RECORDS)/crossings
 
 # run the charge bench on 100 mismatch samples at typical
 charge-samples-100: all
