@@ -53,16 +53,21 @@ strobe edges nearly cancel, and nhold is shielded with vss metal in the layout, 
 the VSupp line and the column line moves the held sink by well under 0.1 nA. Every integration is preceded by
 its own sample, so the hold need only last one frame.
 
-**Integration.** While rst is high, the reset switch holds nint at vrst (1.5 V). When rst falls, the net
+**Integration.** While rst is high, the reset switch holds nint at vrst (2.0 V). When rst falls, the net
 current, mirror output less the sink, integrates onto C_INT (3.32 pF at tt, 3.72 pF at ss_cold, 2.94 pF at
 ff_hot). After calibration the net current is the signal plus a small residual, which the floor search
 keeps positive and under about one code step of the sink. An idle switch, driven from a NOR of the four selects, holds nint at vrst while no bolometer is
-selected, so the sink never collapses between frames and never kicks the shared vbn line when it restarts.
+selected, so the sink never collapses between frames and never kicks the shared vbn line when it restarts. A clamp,
+an NMOS follower from vdd with its gate at vcl (1.9 V), holds nint above the sink's knee (about 1.0 V) when a scene
+far colder than the shutter drives the node down, so that such a unit does not pull vbn under the others of its
+column; it carries femtoamperes at the dark level and about 0.03 nA at the end of a -2 nA frame (schematic, DC sweeps
+in the readout unit's design notes).
 
 **Follower.** An NMOS source follower (W=2 L=1) in its own p-well over deep n-well, with its body tied to its
 source, drives the column line through a transmission gate while rsel is high. The column reference's load
 draws about 1 uA. The follower's gain is 0.996 at tt (0.994 to 0.997 over the corners) and its gate-source
-voltage is 0.77 to 0.95 V, so the column line runs from about 0.55 V to 2.45 V over a full 5 pC frame.
+voltage is 0.77 to 0.95 V, so the column line starts a frame at about 1.05 to 1.23 V and runs up to 2.4 to 3.0 V
+over a +5 nA frame and down to about 0.5 V over a -2 nA frame (range bench on the schematic, commit 6c51449).
 
 **CDS comparator.** During calibration the column comparator decides whether the column line rose over one
 calibration step. Its two CDS capacitors (0.73 pF each) hang from col. While az is high one input is held at
@@ -93,14 +98,15 @@ impedance given, and the strobes are driven at vdd through 500 Ohm with 10 ns ed
 | sel1 to sel4 | input | 5 V logic | active high, at most one high |
 | vinj | bias input | analog | 3.4 V through 1 kOhm, shared with the column reference |
 | vpc | bias input | referred to vdd | vdd less 1.9 V, through 1 kOhm |
-| vnc | bias input | analog | 2.2 V through 1 kOhm |
+| vnc | bias input | analog | 1.8 V through 1 kOhm |
+| vcl | bias input | analog | clamp gate, 1.9 V through 1 kOhm |
 | vbn | bias input | analog | from the column reference, 1.39 to 1.41 V |
 | vsupp | analog input | analog | VSupp line, 1.8 to 4.0 V through 20 kOhm |
 | supp | input | 5 V logic | sample strobe, active high |
-| vrst | bias input | analog | reset level, 1.5 V through 1 kOhm |
+| vrst | bias input | analog | reset level, 2.0 V through 1 kOhm |
 | rst | input | 5 V logic | reset strobe, active high |
 | rsel | input | 5 V logic | row select, active high |
-| col | analog output | analog | column line, about 0.55 to 2.45 V |
+| col | analog output | analog | column line, about 0.5 to 3.0 V |
 
 ### column_reference
 
@@ -129,7 +135,7 @@ impedance given, and the strobes are driven at vdd through 500 Ohm with 10 ns ed
 
 spice/channel.spice connects one unit row to its column blocks and adds the estimated loads of the other 119
 rows and the column wires (2 pF on col, 28 pF on vbn, 1.5 pF on vsupp). Its pins are the union of the three
-cells' pins: vdd, vss, vdig, bol1 to bol4, blind, sel1 to sel4, vinj, vpc, vnc, vsref, vsupp, supp, vrst,
+cells' pins: vdd, vss, vdig, bol1 to bol4, blind, sel1 to sel4, vinj, vpc, vnc, vcl, vsref, vsupp, supp, vrst,
 rst, rsel, vcm, az, clk, dec, col and vbn. Inside the channel, vbn and col connect the unit to its column
 blocks.
 

@@ -12,6 +12,7 @@ The locked limits judge every row at three corners: tt, ss_cold (4.5 V, -20 C, h
 | block | bench | figures |
 |---|---|---|
 | readout unit | charge | error_pct at about 140 nA, the bolometer's own bias and 260 nA, with the charge at the column line and the follower's gain |
+| readout unit | range | range_pct at about 140 nA, the bolometer's own bias and 260 nA, with the node's figure, the lowest node level of the -2 nA frame and the highest of the +5 nA frame |
 | readout unit | swing | swing_v, inl_pct |
 | column reference | suppression | sink_min_na, sink_max_na |
 | column comparator | comparator | cmp_pos_ok, cmp_neg_ok, cmp_rail_ok, cmp_scan_ok, cmp_trip_mv, delays |
@@ -62,3 +63,23 @@ Every row is met at every crossing. The extracted unit gives 0.8 to 1.1% less ch
 Commit d16a762 in a clean clone, with the unit extracted from its layout and the column blocks on their schematics. The configuration's own charge row carries mismatch samples, which `--samples 0` leaves out, so this run added a nominal charge row to `benches/crossings.toml`. That row has since been dropped, because the row charge_corners of `signoff/penbolo.toml` (commit ae2a595) runs the same bench nominal at every corner, the crossings included. Command `make RECORD_JOBS=6 crossings`, 47 s on six cores. The run also repeats the rows at 70 C on 4.5 V at each crossing's process and passives.
 
 Every figure of run C's table came out the same to the digits printed there, and every row is met at every crossing: the worst charge error is 1.38% (ff_hot_low_supply, 140 nA), the lowest swing 1.373 V, the largest INL 0.024%, and the sink range at most 107.8 nA at code 0 and at least 281.7 nA at code 1023. The comparator passes its own checks at every crossing.
+
+## Run E: commit 6c51449, with the bipolar range
+
+Commit 6c51449 in its worktree: reset level 2.0 V, vnc 1.8 V, the clamp at vcl 1.9 V, and the range bench added to the target. The readout unit's layout was being redrawn with the clamp, so this run simulated the schematic netlists of all three leaf cells. Command `make crossings CROSSING_FLAGS=--schematic`, 2.2 minutes on two cores.
+
+| crossing | range at 140 nA / own / 260 nA | range at the node, worst | -2 nA node, lowest | +5 nA node, highest | -2 nA column line, lowest |
+|---|---|---|---|---|---|
+| ss_cold_low_rc | 0.224 / 0.300 / 0.432% | 0.494% | 1.322 V | 3.759 V | 0.372 V |
+| ff_hot_low_supply | 0.099 / 0.183 / 0.205% | 0.239% | 1.330 V | 3.738 V | 0.556 V |
+| ss_hot_low_supply | 0.048 / 0.036 / 0.044% | 0.008% | 1.452 V | 3.358 V | 0.600 V |
+| ff_cold_high_rc | 0.316 / 0.357 / 0.439% | 0.251% | 1.464 V | 3.390 V | 0.594 V |
+
+| crossing | charge error at 140 nA / own / 260 nA | column charge, worst | follower gain | swing | INL | sink at code 0 / 1023 | comparator |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | -0.33 / +0.17 / +0.10% | -0.61% | 0.9971 | 1.708 V | 0.565% | 90.5 / 284.3 nA | all ok, trip -0.125 mV, 107 to 109 ns |
+| ff_hot_low_supply | -0.75 / +0.13 / +0.33% | -1.11% | 0.9964 | 1.727 V | 0.438% | 107.7 / 301.9 nA | all ok, trip -0.125 mV, 98 to 99 ns |
+| ss_hot_low_supply | -0.39 / +0.48 / +0.66% | -0.72% | 0.9967 | 1.354 V | 0.135% | 92.1 / 308.8 nA | all ok, trip -0.125 mV, 121 to 124 ns |
+| ff_cold_high_rc | +0.26 / +0.93 / +1.17% | +0.81% | 0.9964 | 1.385 V | 0.124% | 103.6 / 280.8 nA | all ok, trip -0.375 mV, 81 ns |
+
+Every row is met at every crossing. The range row's worst is 0.439% against 1% (ff_cold_high_rc, 260 nA). The INL is now 0.12 to 0.57%, against at most 0.024% in run D: with vnc at 1.8 V the sink cascode's drain sits about 2.8 V above its source at the top of the swing, and its impact ionization current grows there (readout unit design notes, "INL from the sink cascode at the lower vnc").
