@@ -1219,4 +1219,4 @@ N 3580 2700 3560 2700 {lab=vcl}
 C {devices/lab_pin.sym} 3560 2700 0 0 {name=l903 sig_type=std_logic lab=vcl}
 N 3620 2700 3650 2700 {lab=vss}
 C {devices/lab_pin.sym} 3650 2700 0 1 {name=l904 sig_type=std_logic lab=vss}
-T {clamp W=2 L=1, gate at vcl 1.9 V: 5 nA at 1.10 V, 0.15 nA at 1.26 V, 10 fA at 1.69 V on nint at ff and 70 C, so a cold node stays above the sink's knee} 3710 2680 0 0 0.25 0.25 {}
+T {clamp W=2 L=1, gate at vcl 1.88 V: 5 nA at 1.08 V, 0.15 nA at 1.24 V, 10 fA at 1.68 V on nint at ff and 70 C, so a cold node stays above the sink's knee} 3710 2680 0 0 0.25 0.25 {}

@@ -4,7 +4,7 @@
 .param vinj_level=3.4
 .param vpc_drop=1.9
 .param vnc_level=1.8
-.param vcl_level=1.9
+.param vcl_level=1.88
 .param vsref_level=2.8
 .param vrst_level=2.0
 .param vcm_level=1.5
