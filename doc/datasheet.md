@@ -58,16 +58,16 @@ current, mirror output less the sink, integrates onto C_INT (3.32 pF at tt, 3.72
 ff_hot). After calibration the net current is the signal plus a small residual, which the floor search
 keeps positive and under about one code step of the sink. An idle switch, driven from a NOR of the four selects, holds nint at vrst while no bolometer is
 selected, so the sink never collapses between frames and never kicks the shared vbn line when it restarts. A clamp,
-an NMOS follower from vdd with its gate at vcl (1.9 V), holds nint above the sink's knee (about 1.0 V) when a scene
+an NMOS follower from vdd with its gate at vcl (1.88 V), holds nint above the sink's knee (about 1.0 V) when a scene
 far colder than the shutter drives the node down, so that such a unit does not pull vbn under the others of its
-column; it carries femtoamperes at the dark level and about 0.03 nA at the end of a -2 nA frame (schematic, DC sweeps
+column; it carries femtoamperes at the dark level and about 0.02 nA at the end of a -2 nA frame (schematic, DC sweeps
 in the readout unit's design notes).
 
 **Follower.** An NMOS source follower (W=2 L=1) in its own p-well over deep n-well, with its body tied to its
 source, drives the column line through a transmission gate while rsel is high. The column reference's load
 draws about 1 uA. The follower's gain is 0.996 at tt (0.994 to 0.997 over the corners) and its gate-source
 voltage is 0.77 to 0.95 V, so the column line starts a frame at about 1.05 to 1.23 V and runs up to 2.4 to 3.0 V
-over a +5 nA frame and down to about 0.5 V over a -2 nA frame (range bench on the schematic, commit 6c51449).
+over a +5 nA frame and down to about 0.5 V over a -2 nA frame (range bench on the schematic, commit d882747).
 
 **CDS comparator.** During calibration the column comparator decides whether the column line rose over one
 calibration step. Its two CDS capacitors (0.73 pF each) hang from col. While az is high one input is held at
@@ -99,7 +99,7 @@ impedance given, and the strobes are driven at vdd through 500 Ohm with 10 ns ed
 | vinj | bias input | analog | 3.4 V through 1 kOhm, shared with the column reference |
 | vpc | bias input | referred to vdd | vdd less 1.9 V, through 1 kOhm |
 | vnc | bias input | analog | 1.8 V through 1 kOhm |
-| vcl | bias input | analog | clamp gate, 1.9 V through 1 kOhm |
+| vcl | bias input | analog | clamp gate, 1.88 V through 1 kOhm |
 | vbn | bias input | analog | from the column reference, 1.39 to 1.41 V |
 | vsupp | analog input | analog | VSupp line, 1.8 to 4.0 V through 20 kOhm |
 | supp | input | 5 V logic | sample strobe, active high |

@@ -34,7 +34,7 @@ Benches probe the inner nets nint, nhold, ndiode (mirror gate) and nsrc (top of 
 | C_INT | MIM 40.6 x 40.6 um | 3.32 pF at tt, 3.72 pF at ss_cold, 2.94 pF at ff_hot |
 | reset and idle switches | NMOS W=1 L=0.5 | about 2 fC of charge injection each |
 | follower | NMOS W=2 L=1, body on source | gate-source voltage of 0.77 to 0.95 V at 1 uA |
-| clamp | NMOS W=2 L=1, body on vss | with vcl at 1.9 V it carries 5 nA at 1.10 V, 0.15 nA at 1.26 V and 10 fA at 1.69 V on nint at ff and 70 C (0.90, 1.02 and 1.34 V at ss_cold); the supply moves these by 2 mV from 4.5 to 5.5 V, so L=1 is long enough |
+| clamp | NMOS W=2 L=1, body on vss | with vcl at 1.88 V it carries 5 nA at 1.08 V, 0.15 nA at 1.24 V and 10 fA at 1.68 V on nint at ff and 70 C (0.88, 1.00 and 1.33 V at ss_cold); the supply moves these by 2 mV from 4.5 to 5.5 V, so L=1 is long enough; a wider device only shifts the levels, which vcl sets |
 | row select gate | NMOS W=4 L=0.5 and PMOS W=8 L=0.5 | drops 0.4 to 0.9 mV at 1 uA over the whole column span |
 | logic | inverters and NOR at W=1 (NMOS) and W=2 (PMOS), L=0.5 | minimum 5 V logic |
 
@@ -48,11 +48,11 @@ The unit sets five values of the bench levels.
 | vpc_drop | 1.9 V | mirror output within 0.1% up to 3.90 V on nint at ff and 70 C on 4.5 V, 4.01 V at ss_cold |
 | vrst_level | 2.0 V | the range of -2 to +5 nA over 1 ms, 0.68 V below and 1.70 V above the dark level on the 2.94 pF of ff_hot, with one code of residual above it; the +5 nA frame ends at 3.74 V at ff, 70 C and 4.5 V, under the mirror's knee |
 | vnc_level | 1.8 V | sink knee (nsd following nint by 1%) at 1.03 V at ff_hot, 0.95 V at tt and 0.87 V at ss_cold, so a heating pixel's -2 nA frame, about 0.75 V below the reset level at its lowest, and the clamp's turn-on stay above it |
-| vcl_level | 1.9 V | clamp at 10 fA at 1.69 V, so under 1 fA at the dark level by its slope, and about 0.03 nA where the lowest -2 nA frame ends (1.33 V, ff, 70 C, 4.5 V), 0.15 nA at 1.26 V at ff and 70 C, and 5 nA 0.07 V (ff_hot) to 0.03 V (ss_cold) above the sink's knee |
+| vcl_level | 1.88 V | clamp at 10 fA at 1.68 V, so under 1 fA at the dark level by its slope (0.10 V a decade at 70 C); about 0.02 nA where the lowest -2 nA frame ends (1.33 V, ff, 70 C, 4.5 V) and about 0.1 nA at 1.26 V, a heating pixel's lowest point; 5 nA at 1.08 V (ff_hot), 0.99 V (tt) and 0.88 V (ss_cold), 0.05, 0.03 and 0.01 V above the sink's knee |
 
-These come from DC sweeps of nint through the reset switch with no bolometer selected, on the schematic netlists, with scratch decks run by `signoff sim` at tt, ss_cold and ff_hot and at 70 C on 4.5 V. The sink's knee is the level at which the mirror's drain nsd moves by 1% of a change of nint, that is where the cascode leaves saturation and the sink mirror's gate charge starts to follow the node; the sink's current itself is within 0.1% down to 0.72 to 0.82 V. The clamp figures are the clamp device's own drain current.
+These come from DC sweeps of nint through the reset switch with no bolometer selected, on the schematic netlists, with scratch decks run by `signoff sim` at tt, ss_cold and ff_hot and at 70 C on 4.5 V. The sink's knee is the level at which the mirror's drain nsd moves by 1% of a change of nint, that is where the cascode leaves saturation and the mirror's drain starts to follow the node; the sink's current itself stays within 0.1% down to 0.69 to 0.74 V at ff, 70 C and 4.5 V. The clamp figures are the clamp device's own drain current.
 
-Lowering vnc from 2.2 V takes headroom from the sink mirror. With nint at 2.0 V and 70 C on 4.5 V (operating points at codes 0 and 1023), its drain sits 0.37 to 0.38 V above its source at ff, 0.29 to 0.31 V at tt and 0.19 to 0.21 V at ss, which leaves it 0.20 to 0.25, 0.12 to 0.17 and 0.02 to 0.07 V above the model's saturation voltage; the reference leg's mirror has 0.21, 0.14 and 0.04 V. The rows at that crossing show no loss from it: the range, charge and swing rows hold at ss_hot_low_supply (Crossing runs, run E), and the residual bench's drift figure there is 0.509% with vnc at 1.8 V against 0.517% with vnc at 2.2 V (both with vrst at 2.0 V, nominal, schematic, `signoff sim benches/crossings.toml residual --corner ss_hot_low_supply --schematic --samples 0` with the level edited). Both are over the drift limit of 0.5% at that crossing, as the reset level of 1.5 V with vnc at 2.2 V is too (0.519%); the drift rows judge tt with samples and the three corners, where the drift is at most 0.445%.
+Lowering vnc from 2.2 V takes headroom from the sink mirror. With nint at 2.0 V and 70 C on 4.5 V (operating points at codes 0 and 1023), its drain sits 0.37 to 0.38 V above its source at ff, 0.29 to 0.31 V at tt and 0.19 to 0.21 V at ss, which leaves it 0.20 to 0.25, 0.12 to 0.17 and 0.02 to 0.07 V above the model's saturation voltage; the reference leg's mirror has 0.21, 0.14 and 0.04 V. The rows at that crossing show no loss from it: the range, charge and swing rows hold at ss_hot_low_supply (Crossing runs, runs E and F), and the residual bench's drift figure there is 0.509% with vnc at 1.8 V against 0.517% with vnc at 2.2 V (both with vrst at 2.0 V and vcl at 1.9 V, nominal, schematic, `signoff sim benches/crossings.toml residual --corner ss_hot_low_supply --schematic --samples 0` with the level edited). Both are over the drift limit of 0.5% at that crossing, as the reset level of 1.5 V with vnc at 2.2 V is too (0.519%); the drift rows judge tt with samples and the three corners, where the drift is at most 0.445%.
 
 ## Operating point
 
@@ -86,25 +86,25 @@ The ten mismatch samples of the charge bench at tt gave 0.02% to 0.72%. The stee
 
 ## Range and crosstalk
 
-The range bench (benches/range.sp) calibrates bolometer 1 at its own bias, about 140 nA and about 260 nA by the floor search, then integrates a dark, a +5 nA and a -2 nA frame. It prints range_pct, the -2 nA charge's distance from the straight line through the dark and +5 nA column outputs in % of 5 pC, and node_range_pct, the same from nint. Figures from `signoff sim signoff/penbolo.toml range --corner tt,ss_cold,ff_hot --schematic --samples 0` at commit 6c51449, schematic netlists; the crossings are in the crossing records (run E).
+The range bench (benches/range.sp) calibrates bolometer 1 at its own bias, about 140 nA and about 260 nA by the floor search, then integrates a dark, a +5 nA and a -2 nA frame. It prints range_pct, the -2 nA charge's distance from the straight line through the dark and +5 nA column outputs in % of 5 pC, and node_range_pct, the same from nint. Figures from `signoff sim signoff/penbolo.toml range --corner tt,ss_cold,ff_hot --schematic --samples 0` at commit d882747, schematic netlists; the crossings are in the crossing records (run F).
 
 | corner | range at own / 140 / 260 nA | at the node, worst | -2 nA node, lowest | +5 nA node, highest |
 |---|---|---|---|---|
 | tt | 0.006 / 0.059 / 0.014% | 0.119% | 1.384 V | 3.560 V |
 | ss_cold | 0.040 / 0.012 / 0.083% | 0.130% | 1.464 V | 3.398 V |
-| ff_hot | 0.343 / 0.227 / 0.279% | 0.096% | 1.344 V | 3.779 V |
+| ff_hot | 0.333 / 0.225 / 0.273% | 0.086% | 1.344 V | 3.779 V |
 | crossings, worst | 0.439% (ff_cold_high_rc, 260 nA) | 0.494% | 1.322 V | 3.759 V |
 
-The column bench (benches/column.sp) puts two units on one column (benches/lib/column_pair.sp), with the column reference, the comparator and the estimated loads of the other rows. Both units are calibrated at their own bias. The victim integrates a dark and a lit (+5 nA) frame while the neighbour, one row slot (34.7 us) later, integrates -5 nA, 0 or +10 nA; each unit drives the column line only in its two row slots. crosstalk_pct is the largest change of the victim's dark or lit charge between the neighbour's cases. Each unit takes vrst through its own ammeter for the search, because the idle unit's sink also runs from vrst. Figures from `signoff sim signoff/penbolo.toml column --corner C --schematic --samples 0 -j 1` at commit 6c51449, timed with the command, schematic netlists:
+The column bench (benches/column.sp) puts two units on one column (benches/lib/column_pair.sp), with the column reference, the comparator and the estimated loads of the other rows. Both units are calibrated at their own bias. The victim integrates a dark and a lit (+5 nA) frame while the neighbour, one row slot (34.7 us) later, integrates -5 nA, 0 or +10 nA; each unit drives the column line only in its two row slots. crosstalk_pct is the largest change of the victim's dark or lit charge between the neighbour's cases. Each unit takes vrst through its own ammeter for the search, because the idle unit's sink also runs from vrst. Figures from `signoff sim signoff/penbolo.toml column --corner C --schematic --samples 0 -j 1` at commit d882747, timed with the command, schematic netlists:
 
 | corner | crosstalk | dark / lit | neighbour's node at -5 nA, lowest | time |
 |---|---|---|---|---|
-| tt | 0.0019% | 0.0019 / 0.0018% | 1.00 V | 21 s |
-| ss_cold | 0.0018% | 0.0018 / 0.0018% | 0.90 V | 24 s |
-| ff_hot | 0.0018% | 0.0018 / 0.0016% | 1.10 V | 24 s |
-| crossings, worst | 0.0055% (ss_hot_low_supply) | | 0.90 V | 44 s for all four on two cores |
+| tt | 0.0019% | 0.0019 / 0.0018% | 0.99 V | 17 s |
+| ss_cold | 0.0019% | 0.0019 / 0.0018% | 0.88 V | 19 s |
+| ff_hot | 0.0018% | 0.0018 / 0.0018% | 1.09 V | 21 s |
+| crossings, worst | 0.0057% (ss_hot_low_supply) | | 0.88 V | |
 
-The other rows, run with `signoff sim signoff/penbolo.toml swing charge suppression hold` and `... frame residual main` and `... power noise model` at tt, ss_cold and ff_hot with `--schematic --samples 0`, on the netlists and levels of commit 456e67a: swing at least 1.362 V (1.354 V at 70 C on 4.5 V), INL at most 0.349% (0.438% at 70 C on 4.5 V), sink 90.5 to 108.0 nA at code 0 and 284.3 to 303.0 nA at code 1023, hold 0.0027%, charge error at most 1.12% (0.75% at 70 C on 4.5 V), main residual at most 0.151% and charge 1.10%, residual 0.152%, drift 0.445% (ff_hot), frame residual 0.080% and charge 0.96%, power at most 12.97 uW, noise at most 10.7 pA rms, model agreement at most 0.74%. Every row holds. The charge at the column line is 4.94 to 5.04 pC over the three corners, so the mirror's output width stays.
+The other rows, run with `signoff sim signoff/penbolo.toml swing charge suppression hold` and `... frame residual main` and `... power noise model` at tt, ss_cold and ff_hot with `--schematic --samples 0`, on the netlists and levels of commit d882747 (456e67a for the first four benches, whose figures came out the same at d882747): swing at least 1.362 V (1.354 V at 70 C on 4.5 V), INL at most 0.349% (0.438% at 70 C on 4.5 V), sink 90.5 to 108.0 nA at code 0 and 284.3 to 303.0 nA at code 1023, hold 0.0027%, charge error at most 1.12% (0.75% at 70 C on 4.5 V), main residual at most 0.151% and charge 1.10%, residual 0.152%, drift 0.445% (ff_hot), frame residual 0.080% and charge 0.96%, power at most 12.97 uW, noise at most 10.7 pA rms, model agreement at most 0.74%. Every row holds. The charge at the column line is 4.94 to 5.04 pC over the three corners, so the mirror's output width stays.
 
 ## Design failures
 
@@ -130,10 +130,12 @@ The other rows, run with `signoff sim signoff/penbolo.toml swing charge suppress
 
 **Operating point of the extracted unit at -20 C.** On the unit extracted from its first layout, the first operating point of several benches did not converge at ss_cold and at the cold crossings: the suppression bench's first `op`, and the initial operating point of each transient in the charge, swing, hold and power benches. ngspice then went on from an unconverged state. The suppression bench read a sink of -0.014 nA, the power bench 9.88 uW where the converged run gives 9.63 uW, and the residual bench found codes hundreds of steps off and missed its row with 3.1% at ss_cold. The schematic converged at every corner, and so did the extracted unit with gmin at 1e-12 S, which would leak picoamperes from the hold node. Fix: the block benches set `rshunt=1e16`, a 1e16 Ohm path from every node to ground, which leaks at most 0.5 fA and lets every operating point converge. The hold figures moved by 0.0001% of bias or less.
 
-**A cold neighbour pulled VBN.** With the reset level at 1.5 V, vnc at 2.2 V and no clamp, the column bench gave 0.34% of crosstalk at tt: a neighbour integrating -5 nA took its node to 0.47 V, its sink cascode and then its mirror left saturation, and the mirror's gate charge moved VBN under the victim's frame. With the reset level at 2.0 V and vnc at 1.8 V alone (vcl at 0 V) it gave 0.044%. Fix: the clamp at vcl 1.9 V holds a cold node at 0.90 to 1.10 V over the corners, above the sink's knee, and the bench gives 0.0018%. Runs: `signoff sim build/scratch/scratch.toml column --corner tt --schematic --samples 0 --at vcl_level=0 [--at vrst_level=1.5 --at vnc_level=2.2]`, a scratch configuration that adds the column bench to the project's.
+**A cold neighbour pulled VBN.** With the reset level at 1.5 V, vnc at 2.2 V and no clamp, the column bench gave 0.34% of crosstalk at tt: a neighbour integrating -5 nA took its node to 0.47 V, its sink cascode and then its mirror left saturation, and the mirror's gate charge moved VBN under the victim's frame. With the reset level at 2.0 V and vnc at 1.8 V alone (vcl at 0 V) it gave 0.044%. Fix: the clamp at vcl 1.88 V holds a cold node at 0.88 to 1.09 V over the corners, above the sink's knee, and the bench gives 0.0019% or less (0.0018 to 0.0022% with vcl anywhere from 1.80 to 1.90 V). Runs: `signoff sim build/scratch/scratch.toml column --corner tt --schematic --samples 0 --at vcl_level=0 [--at vrst_level=1.5 --at vnc_level=2.2]`, a scratch configuration that adds the column bench to the project's.
 
 **INL from the sink cascode at the lower vnc.** With vnc at 1.8 V and the reset level at 2.0 V the swing bench's INL rose from 0.01-0.04% to 0.16-0.35% over the three corners (0.57% at ss_cold_low_rc), where vnc at 2.2 V with the same reset level gave 0.06% at tt. The sink cascode's source now sits near 0.73 V, so its drain-source voltage reaches about 2.8 V at the top of the swing. At ff, 70 C and 4.5 V, the current that the node loses rose by 0.049 nA from 2.0 to 3.5 V on nint while the cascode's channel current and the mirror's stayed within 0.003 nA (0.009 nA with vnc at 2.2 V): impact ionization to the substrate. The row still holds with room (at most 1%). Raising vnc again would raise the knee above the clamp, so the level stays, and a longer sink cascode (a device of the unit outside these changes) is the way to cut it.
 
 **Column bench search spoiled by the idle unit.** The column bench's first search read the reset level's source, as the charge bench does, and found code 0 for both units: the idle unit's node is held at vrst by its idle switch, so its sink current (about 100 to 300 nA) flowed through the same source. Fix: each unit takes vrst through its own zero-volt ammeter in the bench, and the search reads the selected unit's.
 
 **String tests in the control block.** A loop over the words victim and neighbour with `if $unit eq victim` never took the first branch, since ngspice compares numbers there. Fix: the loop runs over 1 and 2.
+
+**Clamp leaking into a heating pixel's -2 nA frame.** With vcl at 1.9 V, a scratch copy of the range bench whose -2 nA frame at 260 nA also carried a current ramp from -3.55 to +3.55 nA (the 7.1 nA of a heating 260 nA pixel, with no thermal model) dipped to 1.27 to 1.30 V at ff_hot, and the clamp's leak there moved the -2 nA charge by 0.41% of 5 pC on 5.5 V and 0.75% on 4.5 V against the same run with vcl at 0 V; range_pct came out 0.93% on 5.5 V. Fix: vcl at 1.88 V, which still holds a -5 nA node above the sink's knee at every corner; the leak's share fell to 0.30 and 0.39% and range_pct in that run to 0.82% on 5.5 V (0.52% with the clamp off, so most of it is not the clamp). Run: `signoff sim build/scratch/scratch.toml range_heat --corner ff_hot --schematic --samples 0 --at vdd=4.5,5.5 --at vcl_level=0,1.85,1.88,1.9`, a scratch configuration and deck outside the project; the heating pixel's own bench does not exist yet, so this is an estimate for it.

@@ -83,3 +83,11 @@ Commit 6c51449 in its worktree: reset level 2.0 V, vnc 1.8 V, the clamp at vcl 1
 | ff_cold_high_rc | +0.26 / +0.93 / +1.17% | +0.81% | 0.9964 | 1.385 V | 0.124% | 103.6 / 280.8 nA | all ok, trip -0.375 mV, 81 ns |
 
 Every row is met at every crossing. The range row's worst is 0.439% against 1% (ff_cold_high_rc, 260 nA). The INL is now 0.12 to 0.57%, against at most 0.024% in run D: with vnc at 1.8 V the sink cascode's drain sits about 2.8 V above its source at the top of the swing, and its impact ionization current grows there (readout unit design notes, "INL from the sink cascode at the lower vnc").
+
+## Run F: commit d882747, the clamp's gate at 1.88 V
+
+Commit d882747 in its worktree, the same as run E but with vcl at 1.88 V instead of 1.9 V, on the schematic netlists of all three leaf cells for the same reason. Command `make crossings CROSSING_FLAGS=--schematic`, 2.4 minutes on two cores.
+
+Every figure of run E came out the same to the digits printed there except the range at ff_hot_low_supply, 0.104 / 0.192 / 0.218% at 140 nA / own / 260 nA (0.251% at the node). Every row is met at every crossing; the range row's worst stays 0.439% (ff_cold_high_rc, 260 nA).
+
+The column bench, run once at the crossings (`signoff sim benches/crossings.toml column --corner ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_high_rc --schematic --samples 0 -j 2`, not part of the target), gave a crosstalk of 0.0019, 0.0016, 0.0057 and 0.0006% of 5 pC at the four crossings, against at most 0.1%, with the neighbour's node at -5 nA held at 0.88 V or more.
