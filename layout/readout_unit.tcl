@@ -3,7 +3,7 @@
 # device sizes and counts
 set mirror_n     4      ;# series devices in each mirror stack, half of them in each row of chains
 set mirror_in_w  6
-set mirror_out_w 6.19
+set mirror_out_w 6.25
 set mirror_l     20
 set casc_w       4
 set casc_l       8

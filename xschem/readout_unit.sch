@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 50 900 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {input cascode, same size, matches the mirror drain voltages} 110 880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 600 0 0 {name=MMO1
 L=20
-W=6.19
+W=6.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -516,10 +516,10 @@ N 1080 600 1060 600 {lab=ndiode}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l80 sig_type=std_logic lab=ndiode}
 N 1120 600 1150 600 {lab=vdd}
 C {devices/lab_pin.sym} 1150 600 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {output W=6.19, ratio 1.032 returns injection loss and the parasitics of nint} 1210 580 0 0 0.25 0.25 {}
+T {output W=6.25, ratio 1.042 returns injection loss, the parasitics of nint and the follower gain} 1210 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 660 0 0 {name=MMO2
 L=20
-W=6.19
+W=6.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -537,7 +537,7 @@ N 1120 660 1150 660 {lab=vdd}
 C {devices/lab_pin.sym} 1150 660 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 720 0 0 {name=MMO3
 L=20
-W=6.19
+W=6.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -555,7 +555,7 @@ N 1120 720 1150 720 {lab=vdd}
 C {devices/lab_pin.sym} 1150 720 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 780 0 0 {name=MMO4
 L=20
-W=6.19
+W=6.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -88,7 +88,7 @@ Row 0 is the bottom row and column 0 the left column. `xschem/readout_tile.sch` 
 
 ## Sizes and counts
 
-The script holds the sizes of the schematic as netlisted when the layout was drawn: mirror stacks of 4 x W=6 and 4 x W=6.19 at L=20, cascodes W=4 L=8, sink cascode W=2 L=4, sink mirror 1 x W=4 L=20, triode stack 6 x W=0.42 L=20, clamp W=2 L=1 (`clamp_w`, `clamp_l`). `mirror_n` and `triode_n` must be even, and the script stops with an error otherwise. The injection, switch and logic devices are drawn at fixed positions with their sizes in the script's body.
+The script holds the sizes of the schematic as netlisted when the layout was drawn: mirror stacks of 4 x W=6 and 4 x W=6.25 at L=20, cascodes W=4 L=8, sink cascode W=2 L=4, sink mirror 1 x W=4 L=20, triode stack 6 x W=0.42 L=20, clamp W=2 L=1 (`clamp_w`, `clamp_l`). `mirror_n` and `triode_n` must be even, and the script stops with an error otherwise. The injection, switch and logic devices are drawn at fixed positions with their sizes in the script's body.
 
 Other values were built from scratch copies of the script and checked with `signoff run signoff/readout_unit.toml --only drc` (KLayout and Magic's full rules), with no error for each: a mirror output width of 7 and of 5.5, a clamp of W=4 and one of L=2. LVS was not run on these copies, since the schematic keeps today's sizes. The vpc row stays at y = 53.0 when the mirror's height changes, joined to the cascode gates by a metal2 jog at the right edge.
 

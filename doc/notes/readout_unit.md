@@ -26,7 +26,7 @@ Benches probe the inner nets nint, nhold, ndiode (mirror gate) and nsrc (top of 
 | injection | W=4 L=1 | fixed for the channel, the column reference replicates it |
 | select switch | PMOS W=2 L=0.5 | gate at 0 V and source near 3 V, so it drops under 1 mV and leaves the injection device its headroom |
 | mirror input | 4 x W=6 L=20 in series | 480 um2, 0.43 V of overdrive at 215 nA, gm/I of 4.6 /V, so 12 mV um of threshold mismatch gives 1.06% of ratio at 3 sigma |
-| mirror output | 4 x W=6.19 L=20 in series | ratio 1.032, set with the main and charge benches at the three corners once the estimated wire loads were in |
+| mirror output | 4 x W=6.25 L=20 in series | width ratio 1.042, set with the charge and main benches on the extracted unit at the three corners, because the tiling layout put more wiring on nint and the charge is now read at the column line, after the follower gain of 0.994 to 0.997 |
 | PMOS cascodes | W=4 L=8 | about 0.2 V saturation voltage, long enough to keep impact ionization out of the output current |
 | sink leg | cascode W=2 L=4, mirror W=4 L=20, triode 6 x W=0.42 L=20 | about 0.35 V across the triode stack, so a common drift is followed alike over the code (see the drift note); the mirror keeps the old 80 um2 of gate on the column's VBN line |
 | C_SUPP | MIM 22.4 x 22.4 um | 1.02 pF at tt |
