@@ -4,7 +4,8 @@ Design review
 The channel plan was reviewed against the specification before design work started, by hand calculation from
 the kit's model cards and without simulation. A second review added two cases, which were then run on the
 schematic. A review of the layout plan added R10 to R14, and a review of the first delivery, run on cases
-outside the project's own set, added D1 to D5. Each finding below gives the case that fails, how serious it is, what the design does about it and
+outside the project's own set, added D1 to D5. A review at the specification's sign-off and a review of the
+column plan added the cases of a unit that sits in a column of the array (E and R15 to R18 below). Each finding below gives the case that fails, how serious it is, what the design does about it and
 the row or printed figure that shows it.
 
 .. list-table::
@@ -189,3 +190,51 @@ the row or printed figure that shows it.
      - The main and charge benches print the column-line charge and the follower's gain beside each charge
        figure.
      - Benches main and charge, whose printed figures include follower_gain.
+   * - E1
+     - A unit of the same column integrating -5 nA takes its node to 0.47 V, below the sink's knee. Its sink
+       leaves saturation and dips vbn by 0.17 mV, which moves a calibrated neighbour's dark output by 0.35 %
+       of 5 pC at tt.
+     - serious
+     - A clamp MCL, a source follower from vdd onto nint with its gate on the level vcl (1.88 V), holds a
+       cold node above the sink's knee, so the sink stays saturated. It is off by many decades at the dark
+       level.
+     - Row crosstalk (column bench, two units on one column) at every corner, and row tile_crosstalk on the
+       extracted 2 x 2 tile.
+   * - R15
+     - A single isolation limit for every event cannot hold, because a neighbour's restart or change of
+       bolometer moves a dark level by 0.10 to 0.13 % of 5 pC in every frame.
+     - serious
+     - What repeats in every frame joins the dark level that the shutter calibration removes. The limit of
+       0.1 % of 5 pC applies to crosstalk, the part that follows a neighbour's signal from -5 to +10 nA.
+     - Rows crosstalk and tile_crosstalk. The column bench runs the neighbour at -5, 0 and +10 nA.
+   * - E2
+     - The drawn unit does not tile. Its ports are labels on single edges, the four bolometer terminals
+       share one quadrant, and the cell is 99.9 um high.
+     - serious
+     - The unit is redrawn at exactly 100 um with column lines on metal5 top to bottom, row lines edge to
+       edge, and one metal5 bolometer contact per quadrant. Four units abut into a 2 x 2 tile with its own
+       schematic.
+     - signoff/readout_tile.toml (DRC, LVS and row tile_crosstalk on the extracted tile), and
+       `make coupling`, which counts the eight neighbours' lines onto nhold and nint.
+   * - E5
+     - The charge rows take the integration node's step and leave out the follower's gain of 0.994 to
+       0.997, while the specification takes the charge from the output.
+     - moderate
+     - Every charge figure is the column line's step times that corner's C_INT, with the node's printed
+       beside it. The mirror output is widened to W=6.25, which centres the charge at the column line.
+     - Rows main_charge, charge, charge_corners, charge_hot_low_supply and frame_charge.
+   * - E7
+     - The column line sits 0.55 to 0.73 V above ground at the dark level, so a negative signal clips at
+       -1.6 to -1.9 nA.
+     - serious
+     - The reset level moves from 1.5 V to 2.0 V and vnc from 2.2 V to 1.8 V, which lowers the sink's
+       knee. The clamp sits below the lowest point of an in-range frame.
+     - Row range at every corner, and the range bench at the crossings in the crossing record.
+   * - R18
+     - Judged on the model, whose node is straight down to 0.27 V, the bipolar range would pass a design
+       that fails on transistors.
+     - serious
+     - The range is a transistor row on the extracted unit: -2, 0 and +5 nA after calibration, each within
+       1 % of 5 pC of the straight line through the dark and +5 nA column outputs.
+     - Row range and the crossing record.
+

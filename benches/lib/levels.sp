@@ -6,6 +6,7 @@
 .param vnc_level=1.8
 .param vcl_level=1.88
 .param vsref_level=2.8
+.param vpark_level=1.0
 .param vrst_level=2.0
 .param vcm_level=1.5
 .param level_ohms=1k
