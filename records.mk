@@ -1,11 +1,12 @@
 # penbolo records outside CI
 
 RECORD_JOBS ?= 2
+RECORD_FLAGS ?=
 RECORDS := $(BUILD)/records
 
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_high_rc
 
-.PHONY: crossings charge-samples-100 mismatch-corners model-records
+.PHONY: crossings charge-samples-100 mismatch-corners drift-crossings model-records
 
 # run each block's shortest bench once at the crossings of the ranges
 crossings: all
@@ -26,6 +27,12 @@ mismatch-corners: all
 	signoff sim signoff/penbolo.toml residual --corner ss_cold,ff_hot --samples 10 -j $(RECORD_JOBS) \
 		--out $(RECORDS)/mismatch-corners-residual || status=1; \
 	exit $$status
+
+# Run the residual bench, whose drift_pct the drift row judges, on 10 mismatch samples at each
+# crossing of the ranges. RECORD_FLAGS passes more options to signoff sim (--schematic).
+drift-crossings: all
+	signoff sim benches/crossings.toml residual --corner $(CROSSING_CORNERS) --samples 10 \
+		-j $(RECORD_JOBS) $(RECORD_FLAGS) --out $(RECORDS)/drift-crossings
 
 # Fit the model at each corner with the model bench, then search every bias from 130 to 270 nA
 # in 1 nA steps and take the transfer from 0 to 5 nA on the model: doc/records/model_*.csv. The

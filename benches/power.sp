@@ -15,7 +15,11 @@ xchan vdd 0 vdig bol1 bol2 bol3 bol4 blind sel1 sel2 sel3 sel4 vinj vpc vnc vcl 
 
 * Select bol1 at 10 us, reset from 20 to 35 us, sample VSupp from 30 to 32 us,
 * release az at 36 us, integrate to 1035 us and read the row until 1069.7 us.
-vsel1_strobe sel1_s 0 pulse(0 {vdd} 10u 10n 10n 2m 4m)
+* Then the frame ends: bol1 is released, the idle switch holds nint at vrst,
+* and the park level is sampled onto nhold from 1070 to 1072 us. The unit
+* idles parked until the next sample, of the frame level, from 2100 to
+* 2102 us, and stays idle to 3100 us while the sink restarts.
+vsel1_strobe sel1_s 0 pulse(0 {vdd} 10u 10n 10n 1059.69u 10m)
 rsel1_strobe sel1_s sel1 500
 vsel2_strobe sel2_s 0 0
 rsel2_strobe sel2_s sel2 500
@@ -23,11 +27,13 @@ vsel3_strobe sel3_s 0 0
 rsel3_strobe sel3_s sel3 500
 vsel4_strobe sel4_s 0 0
 rsel4_strobe sel4_s sel4 500
-vrst_strobe rst_s 0 pulse(0 {vdd} 20u 10n 10n 15u 4m)
+vrst_strobe rst_s 0 pulse(0 {vdd} 20u 10n 10n 15u 10m)
 rrst_strobe rst_s rst 500
-vsupp_strobe supp_s 0 pulse(0 {vdd} 30u 10n 10n 2u 4m)
+vsupp_strobe supp_s 0 pwl(0 0 30u 0 30.01u {vdd} 32.01u {vdd} 32.02u 0
++ 1070u 0 1070.01u {vdd} 1072.01u {vdd} 1072.02u 0
++ 2100u 0 2100.01u {vdd} 2102.01u {vdd} 2102.02u 0)
 rsupp_strobe supp_s supp 500
-vaz_strobe az_s 0 pulse(0 {vdd} 20u 10n 10n 16u 4m)
+vaz_strobe az_s 0 pulse(0 {vdd} 20u 10n 10n 16u 10m)
 raz_strobe az_s az 500
 
 * Keep the row selected through the whole run. Some row of the column is always
@@ -42,8 +48,11 @@ rclk_strobe clk_s clk 500
 * decision loaded as a logic input
 cdec_est dec 0 10f
 
-* VSupp near mid-span (code 512), through 20 kOhm
-vsupp_src vsupp_s 0 2.9
+* VSupp near mid-span (code 512) for the frame, through 20 kOhm. The parked
+* run drives the line to the park level when the frame ends and back for
+* the next sample.
+vsupp_src vsupp_s 0 pwl(0 2.9 1 2.9)
+.csparam vpark_level={vpark_level}
 rsupp_src vsupp_s vsupp 20k
 
 * Tie every node to ground through 1e16 Ohm. Without that path the first
@@ -55,7 +64,9 @@ rsupp_src vsupp_s vsupp 20k
 .control
 set num_threads=1
 save i(vsupply) i(vlogic) v(vdd) v(vdig) i(vrst_src) v(vrst_s)
-tran 0.1u 1069.7u
+* First run unparked: the frame level stays on the line, so the idle unit
+* keeps its sink at the frame value, as without parking.
+tran 0.1u 3100u
 
 * average each supply over selection, reset, integration and readout
 let vdd_current = 1
@@ -73,7 +84,7 @@ meas tran reset_power avg reset_power_wave from=10u to=1069.7u
 * an empty window reads 0 with no error.
 let last = length(time) - 1
 let end_time = time[last]
-if end_time < 1069.6u
+if end_time < 3099.9u
   echo "Error: transient stopped at $&end_time s"
   quit 1
 end
@@ -101,6 +112,86 @@ echo "analog_uw = $&analog_uw"
 echo "logic_uw = $&logic_uw"
 echo "reset_level_uw = $&reset_level_uw"
 echo "channel_uw = $&channel_uw"
+
+* Idle: no bolometer selected, the idle switch holds nint at vrst, so the
+* reset level's source carries the sink current, less the clamp's and the
+* mirror's leakage. Averages start once the node has settled.
+let sink = -i(vrst_src)
+let unparked_amps = 1e99
+meas tran unparked_amps avg sink from=1100u to=2095u
+if unparked_amps > 1e98
+  echo "Error: unparked idle current measure failed"
+  quit 1
+end
+if unparked_amps < 10n
+  echo "Error: the sink draws under 10 nA at its frame level, the unit is not biased"
+  quit 1
+end
+let unparked_idle_na = unparked_amps * 1e9
+echo "unparked_idle_na = $&unparked_idle_na"
+
+* Mean sink in 99 windows of 10 us from 2102.1 us, after the next sample's
+* strobe has fallen. Each window is one period of the comparator clock, so
+* the clock's edges weigh alike in both runs. On the linearized 0.1 us grid
+* index 21021 is 2102.1 us.
+linearize i(vrst_src)
+let frame_sink = -i(vrst_src)
+let frame_windows = vector(99)
+let k = 0
+while k < 99
+  let first = 21021 + k * 100
+  let final = first + 99
+  let frame_windows[k] = mean(frame_sink[$&first,$&final])
+  let k = k + 1
+end
+set frame_plot = $curplot
+
+* Second run parked: the park level is sampled when the frame ends.
+let park_level = vpark_level
+alter @vsupp_src[pwl] = [ 0 2.9 1069.7u 2.9 1069.71u $&park_level 2095u $&park_level 2095.01u 2.9 ]
+tran 0.1u 3100u
+let last = length(time) - 1
+let end_time = time[last]
+if end_time < 3099.9u
+  echo "Error: parked transient stopped at $&end_time s"
+  quit 1
+end
+let sink = -i(vrst_src)
+let idle_amps = 1e99
+let park_amps = 1e99
+meas tran idle_amps avg sink from=1100u to=2095u
+meas tran park_amps avg sink from=2045u to=2095u
+if idle_amps > 1e98 or park_amps > 1e98
+  echo "Error: parked idle current measure failed"
+  quit 1
+end
+let idle_na = idle_amps * 1e9
+let park_na = park_amps * 1e9
+echo "idle_na = $&idle_na"
+echo "park_na = $&park_na"
+
+* Restart: the end of the last window in which the parked run's sink is
+* more than 0.01% away from the unparked run's, counted from 2102.1 us.
+linearize i(vrst_src)
+let park_sink = -i(vrst_src)
+let last_far = -1
+let k = 0
+while k < 99
+  let first = 21021 + k * 100
+  let final = first + 99
+  let window_mean = mean(park_sink[$&first,$&final])
+  let frame_mean = {$frame_plot}.frame_windows[k]
+  if abs(window_mean - frame_mean) > 1e-4 * frame_mean
+    let last_far = k
+  end
+  let k = k + 1
+end
+if last_far > 88
+  echo "Error: the sink is not back within 0.01% of its frame value in the last 100 us"
+  quit 1
+end
+let restart_us = (last_far + 1) * 10
+echo "restart_us = $&restart_us"
 .endc
 
 .end

@@ -188,7 +188,7 @@ N 1020 -690 1020 -670 {lab=nleg_cascode}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=l26 sig_type=std_logic lab=nleg_cascode}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -640 0 0 {name=MNMIR1
 L=20
-W=5
+W=4.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -204,7 +204,7 @@ N 980 -640 950 -640 {lab=vbn}
 C {devices/lab_pin.sym} 950 -640 0 0 {name=l27 sig_type=std_logic lab=vbn}
 N 1020 -640 1050 -640 {lab=vss}
 C {devices/lab_pin.sym} 1050 -640 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {sink leg mirror W=5 L=20, a quarter wider than the unit's so the drift error is centred on the range} 1130 -652 0 0 0.2 0.2 {}
+T {sink leg mirror W=4.5 L=20, with the five-device triode at vsref centres the drift error on the code range} 1130 -652 0 0 0.2 0.2 {}
 N 1020 -610 1020 -510 {lab=nleg_triode}
 C {devices/lab_pin.sym} 1020 -510 0 1 {name=l32 sig_type=std_logic lab=nleg_triode}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -480 0 0 {name=MTRI1
@@ -225,7 +225,8 @@ N 980 -480 950 -480 {lab=vsref}
 C {devices/lab_pin.sym} 950 -480 0 0 {name=l33 sig_type=std_logic lab=vsref}
 N 1020 -480 1050 -480 {lab=vss}
 C {devices/lab_pin.sym} 1050 -480 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {sink leg triode 6 x W=0.42 L=20 as in the unit, gate at vsref so the sink follows a common change of the bolometers} 1130 -492 0 0 0.2 0.2 {}
+T {sink leg triode 5 x W=0.42 L=20, the unit's device, gate at vsref so the sink follows a common change of the bolometers;
+one device short of the unit's six, so vsref sits lower and the leg's gm/I follows the sinks' mid-range} 1130 -492 0 0 0.2 0.2 {}
 N 1020 -450 1020 -430 {lab=ntriode1}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l35 sig_type=std_logic lab=ntriode1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -400 0 0 {name=MTRI2
@@ -306,28 +307,8 @@ N 980 -160 950 -160 {lab=vsref}
 C {devices/lab_pin.sym} 950 -160 0 0 {name=l45 sig_type=std_logic lab=vsref}
 N 1020 -160 1050 -160 {lab=vss}
 C {devices/lab_pin.sym} 1050 -160 0 1 {name=l46 sig_type=std_logic lab=vss}
-N 1020 -130 1020 -110 {lab=ntriode5}
-C {devices/lab_pin.sym} 1020 -110 0 1 {name=l47 sig_type=std_logic lab=ntriode5}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -80 0 0 {name=MTRI6
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-N 980 -80 950 -80 {lab=vsref}
-C {devices/lab_pin.sym} 950 -80 0 0 {name=l48 sig_type=std_logic lab=vsref}
-N 1020 -80 1050 -80 {lab=vss}
-C {devices/lab_pin.sym} 1050 -80 0 1 {name=l49 sig_type=std_logic lab=vss}
-N 1020 -50 1020 -30 {lab=vss}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l50 sig_type=std_logic lab=vss}
+N 1020 -130 1020 -110 {lab=vss}
+C {devices/lab_pin.sym} 1020 -110 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {vbn has no decoupling capacitor of its own. The 28 pF of sink gates and wire
 put its pole near 1 kHz, and flicker noise below that dominates, so an added
 100 pF MIM would take only 0.7 pA from the channel's noise estimate.} 960 520 0 0 0.25 0.25 {}

@@ -5,7 +5,8 @@
 .param vpc_drop=1.9
 .param vnc_level=2.2
 .param vcl_level=1.9
-.param vsref_level=2.8
+.param vsref_level=2.55
+.param vpark_level=1.0
 .param vrst_level=1.5
 .param vcm_level=1.5
 .param level_ohms=1k
