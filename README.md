@@ -93,7 +93,8 @@ Each takes 7 to 8 s a corner (doc/notes/model.md). The drift, frame, corner and 
 Records too long for CI are make targets, outside CI, with their results in doc/records/: `make crossings`
 (each block's shortest bench at four crossings of process, supply, temperature and passives), `make
 charge-samples-100` (worst 1.43 %), `make mismatch-corners` (ten samples at ss_cold and ff_hot; worst charge
-2.04 %, and with the model's search residual 0.184 % and drift 0.483 %), and `make model-records` (the search on
+2.04 %, and with the model's search residual 0.184 % and drift 0.483 %), `make drift-crossings` (the drift row
+with ten samples at each crossing; worst 0.481 % on the schematic), and `make model-records` (the search on
 the model at every bias from 130 to 270 nA and the transfer from 0 to 5 nA, at each corner).
 
 ## Using it

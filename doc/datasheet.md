@@ -108,7 +108,7 @@ impedance given, and the strobes are driven at vdd through 500 Ohm with 10 ns ed
 |---|---|---|---|
 | vdd, vss | supply, ground | analog | as the unit |
 | vinj, vpc, vnc | bias inputs | analog | as the unit |
-| vsref | bias input | analog | triode gate level of the reference leg, 2.8 V through 1 kOhm |
+| vsref | bias input | analog | triode gate level of the reference leg, 2.55 V through 1 kOhm |
 | blind | bolometer terminal, current out | analog | 2.02 to 2.19 V, 202 to 219 nA into the nominal blind bolometer |
 | vbn | bias output | analog | sink gate line of the column, 1.39 to 1.41 V, loaded by 28 pF of gates and wire |
 | col | column load | analog | sinks about 1 uA from the column line, saturated from about 0.15 V |
@@ -231,12 +231,24 @@ the 1 uA load alone, and az stays high for 1 us more so that the comparator samp
 | column read at the reset level | from the rise of rst | until 7 us after rst falls |
 | integration | from the fall of rst, measured from 5 us after it | 1 ms from that first sample |
 | column read at the signal level | 30 us before the end of the integration | 35 us |
+| sel falls, VSupp line at the park level (1.0 V), supp high | when the read ends | 2 us |
 
 The bench puts 3 ms of idle, with no bolometer of the unit selected, before each dark and lit frame, so the
 hold and the idle switch are tested over a long gap. In the imager, 60 frames/s give 16.7 ms a frame, which
 holds 480 row slots of 34.7 us (120 unit rows, four bolometers each). The column line and the VSupp line step
 to another row's level at every slot. The frame bench steps both lines every 34.7 us while the unit
 integrates (rows frame_residual and frame_charge).
+
+Parking. When its frame ends, a unit's sink is parked: the VSupp line goes to the park level, 1.0 V (below
+code 0 at 1.8 V), and the unit's supp strobe samples it onto the hold node, so the idle sink runs at a few
+nanoamperes instead of its frame current. The next frame's sample of the unit's code restarts it; the sink is
+back within 0.01 % of its frame value 150 to 270 us after that sample, and the restart repeats in every frame,
+so it joins the dark level. The idle current from vrst, with no bolometer selected, is 2.4 to 10.7 nA parked
+against 201 to 214 nA unparked (power bench on the schematic of commit b03a8b1 at the three corners and
+the four crossings, design note "Idle current and the parked sink"). With about 91 idle units in each of 160
+columns the array draws about 35 to 160 uA from vrst parked, against about 3 mA unparked. The bench timing
+parks the sink 0.3 us after its read window ends; the column's VSupp driver needs the park level as one more
+output.
 
 ## Curves
 
@@ -404,6 +416,7 @@ of the column.
 The power bench (benches/power.sp) runs one unit with its column reference and comparator. It selects bol1,
 resets, samples VSupp at mid-span, integrates 1 ms and reads the row, with the row selected throughout and the
 comparator clocked at 100 kHz, and averages every supply from the select to the end of the read (1.06 ms).
+It then runs on idle, once unparked and once parked, for the idle current from vrst (see Parking under Frame).
 
 | supply, uW | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -7,7 +7,7 @@ The column reference sets the sink bias line vbn and the column load of one colu
 | vdd, vss | 5 V supply and ground |
 | vinj | injection gate level, the same as the units' |
 | vpc, vnc | PMOS and NMOS cascode gate levels (vpc referred to vdd) |
-| vsref | triode gate level of the reference leg, 2.8 V |
+| vsref | triode gate level of the reference leg, 2.55 V |
 | blind | blind bolometer terminal |
 | vbn | sink gate bias line of the column |
 | col | column line, follower load |
@@ -19,7 +19,7 @@ The column reference sets the sink bias line vbn and the column load of one colu
 | injection replica | W=4 L=1 | the unit's device, so the blind bolometer sees a pixel's voltage |
 | PMOS mirror, three branches | 2 x W=3 L=20 in series | the unit mirror's W/L, so overdrive and Vds follow supply and temperature alike (0.44 V and 0.60 V here, 0.43 V and 0.60 V in the unit at tt) |
 | PMOS cascodes | W=2 L=4 | as in the unit, about 0.15 V saturation |
-| reference leg | cascode W=2 L=4, mirror W=5 L=20, triode 6 x W=0.42 L=20 | the unit's sink leg, with a mirror a quarter wider so that a common drift leaves an error centred on the 140 to 260 nA range (see the drift note) |
+| reference leg | cascode W=2 L=4, mirror W=4.5 L=20, triode 5 x W=0.42 L=20 | the unit's sink leg devices; one triode device fewer than the unit's, at a lower vsref, and a wider mirror, so that a common drift leaves an error centred on the 140 to 260 nA range within the sink's range (design note "Tracking a common drift", attempt 2) |
 | load diode | W=4 L=8 | weak inversion at 200 nA, no degeneration |
 | column load | 5 x W=4 L=8 | 1 uA, saturated from about 0.15 V |
 
@@ -34,6 +34,8 @@ These figures come from plain ngspice operating points of the schematic netlist 
 | tt, 5.0 V, 27 C | 2.106 V, 211 nA | 1.398 V | 0.35 V | 1.052 uA | 0.987 uA |
 | ss_cold, 4.5 V, -20 C | 2.022 V, 202 nA | 1.406 V | 0.31 V | 1.007 uA | 0.953 uA |
 | ff_hot, 5.5 V, 70 C | 2.185 V, 219 nA | 1.385 V | 0.39 V | 1.099 uA | 1.021 uA |
+
+The table is for the six-device leg. With the five-device leg at vsref 2.55 V ("Tracking a common drift", attempt 2), the operating points that the suppression bench prints (schematic, scratch copy of the tree) give vbn 1.383, 1.396 and 1.365 V and a triode drop of 0.34, 0.30 and 0.37 V at tt, ss_cold and ff_hot; the other columns were not run again.
 
 The load current rises by 1.9% from 0.6 V to 2.9 V on the column line at tt. The cell draws 0.63 uA from vdd besides the column load.
 

@@ -6,6 +6,7 @@ CI holds the charge and residual rows on ten fixed-seed mismatch samples at tt. 
 |---|---|---|
 | `make charge-samples-100` | charge bench, 100 samples at tt | build/records/charge-samples-100 |
 | `make mismatch-corners` | charge bench, then residual bench, 10 samples each at ss_cold and ff_hot | build/records/mismatch-corners-charge, build/records/mismatch-corners-residual |
+| `make drift-crossings` | residual bench (rows drift and residual with 10 samples, drift_corners and residual_corners nominal) at the four crossings of benches/crossings.toml | build/records/drift-crossings |
 
 Each charge run calibrates and integrates at three bias levels (about 140 nA, the bolometer's own bias of 201 to 219 nA, and 260 nA), and signoff judges every printed error_pct against the 3% limit. The tables give the charge error signed (the charge over 5 pC, less one), with its mean, standard deviation and extremes over the samples.
 
@@ -122,3 +123,21 @@ build/records/mismatch-corners-residual`, 23 s on six cores.
 Rows residual and drift met at both corners: worst 0.184% (ff_hot sample 10) and 0.483% (ff_hot sample 6)
 against 0.5%. The drift after the model's search, read with the node held, runs higher at ff_hot than the
 floor search's frame reading above (0.415%): 0.017% of margin is left in that sample.
+
+## Drift at the crossings, 10 samples, schematic
+
+The drift row with ten mismatch samples at each crossing of the ranges (Crossing runs), before and after the reference leg of the second attempt in the design note "Tracking a common drift". Both simulate the schematic netlists of the readout unit (with its clamp) and the column reference; the unit's layout could not be extracted at the time (its port vcl had no label yet).
+
+After: commit b03a8b1 (five reference triode devices at vsref 2.55 V, mirror W=4.5), `make drift-crossings RECORD_FLAGS=--schematic`, 2.3 minutes on two cores. Before: commit 6dcee11 in a copy of the tree, `signoff sim benches/crossings.toml residual --corner tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_high_rc --schematic --samples 10 -j 2`.
+
+| corner | drift_pct over 10 samples, before | samples over 0.5%, before | drift_pct nominal, before | drift_pct over 10 samples, after | samples over 0.5%, after | drift_pct nominal, after |
+|---|---|---|---|---|---|---|
+| ss_cold_low_rc | 0.241 to 0.360% | 0 | 0.298% | 0.250 to 0.356% | 0 | 0.319% |
+| ff_hot_low_supply | 0.315 to 0.485% | 0 | 0.359% | 0.286 to 0.408% | 0 | 0.410% |
+| ss_hot_low_supply | 0.416 to **0.571%** | **4** | **0.518%** | 0.358 to 0.481% | 0 | 0.368% |
+| ff_cold_high_rc | 0.226 to 0.382% | 0 | 0.242% | 0.207 to 0.366% | 0 | 0.328% |
+| tt | 0.283 to 0.415% | 0 | 0.321% | 0.260 to 0.383% | 0 | 0.292% |
+| ss_cold | 0.255 to 0.357% | 0 | 0.295% | 0.248 to 0.353% | 0 | 0.316% |
+| ff_hot | 0.307 to **0.525%** | **1** | 0.472% | 0.278 to 0.431% | 0 | 0.329% |
+
+The tt, ss_cold and ff_hot rows after the change come from `signoff sim signoff/penbolo.toml residual --corner tt,ss_cold,ff_hot --schematic -j 2` on the same tree (1.6 minutes). Each worst is the drift at 140 nA, where the sink follows the drift short and the floor search's residual adds to it. After the change rows drift, drift_corners, residual and residual_corners are met at every corner and crossing; the worst drift is 0.481% (ss_hot_low_supply sample 4, 140 nA), 0.019% inside the 0.5% limit, and the worst residual 0.186% (ff_hot sample 5). Before, the drift row missed at ss_hot_low_supply (nominal and four samples) and in one ff_hot sample. The analysis and the levers left are in the design note "Tracking a common drift", "Attempt 2: the reference leg re-centred".
