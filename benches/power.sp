@@ -16,9 +16,10 @@ xchan vdd 0 vdig bol1 bol2 bol3 bol4 blind sel1 sel2 sel3 sel4 vinj vpc vnc vcl 
 * Select bol1 at 10 us, reset from 20 to 35 us, sample VSupp from 30 to 32 us,
 * release az at 36 us, integrate to 1035 us and read the row until 1069.7 us.
 * Then the frame ends: bol1 is released, the idle switch holds nint at vrst,
-* and the park level is sampled onto nhold from 1070 to 1072 us. The unit
-* idles parked until the next sample, of the frame level, from 2100 to
-* 2102 us, and stays idle to 3100 us while the sink restarts.
+* and supp samples the line from 1070 to 1072 us, the park level in the
+* parked run and the frame level in the unparked one. The unit idles until
+* the next sample, of the frame level, from 2100 to 2102 us, and stays idle
+* to 3100 us while the sink restarts.
 vsel1_strobe sel1_s 0 pulse(0 {vdd} 10u 10n 10n 1059.69u 10m)
 rsel1_strobe sel1_s sel1 500
 vsel2_strobe sel2_s 0 0
