@@ -8,7 +8,7 @@ The sink cannot be stopped: a stopped sink restarts with about 270 fC of its mir
 
 The park level, vpark_level in benches/lib/levels.sp, is 1.0 V. It lies below the VSupp span (1.8 V at code 0 to 4.0 V at code 1023): at code 0 the sink still runs at 90 to 108 nA, so no level within the span parks it. The column's VSupp driver therefore needs one more output, the park level, which it drives onto the line in the row slot of the unit that has just been read. The line's swing grows from 2.2 V to 3.0 V, which the coupling from VSupp onto a holding unit's nhold must allow for.
 
-At 1.0 V the sink runs at 2.4 nA at ss_cold and 10.7 nA at ff_hot, half the 20 nA limit at the fast and hot end. A higher level moves less gate charge at the restart, but the current grows by about 8 nA per 0.1 V at ff_hot (18.8 nA at 1.1 V).
+At 1.0 V the sink runs at 2.4 nA at ss_cold and 10.7 nA at ff_hot, half the 20 nA limit at the fast and hot end. A higher level moves less gate charge at the restart, but the current grows by about 8 nA per 0.1 V at ff_hot: the power bench with `--at vpark_level=0.9,1.0,1.1` (schematic, working tree on top of commit 6dcee11) gave 5.1, 10.7 and 18.8 nA at ff_hot and 0.44 nA at ss_cold for 0.9 V, and 6.0 and 21.7 nA at tt for 1.0 and 1.2 V.
 
 ## The power bench
 
