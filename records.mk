@@ -1,19 +1,18 @@
 # penbolo records outside CI
 
 RECORD_JOBS ?= 2
+# more signoff sim options for the records, such as --schematic while a layout is redrawn
 RECORD_FLAGS ?=
 RECORDS := $(BUILD)/records
 
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_high_rc
-# more signoff sim options for the crossings, such as --schematic while a layout is redrawn
-CROSSING_FLAGS ?=
 
 .PHONY: crossings charge-samples-100 mismatch-corners drift-crossings model-records
 
 # run each block's shortest bench once at the crossings of the ranges
 crossings: all
 	signoff sim benches/crossings.toml charge range swing suppression comparator \
-		--corner $(CROSSING_CORNERS) --samples 0 $(CROSSING_FLAGS) -j $(RECORD_JOBS) --out $(RECORDS)/crossings
+		--corner $(CROSSING_CORNERS) --samples 0 $(RECORD_FLAGS) -j $(RECORD_JOBS) --out $(RECORDS)/crossings
 
 # run the charge bench on 100 mismatch samples at typical
 charge-samples-100: all
@@ -31,7 +30,7 @@ mismatch-corners: all
 	exit $$status
 
 # Run the residual bench, whose drift_pct the drift row judges, on 10 mismatch samples at each
-# crossing of the ranges. RECORD_FLAGS passes more options to signoff sim (--schematic).
+# crossing of the ranges.
 drift-crossings: all
 	signoff sim benches/crossings.toml residual --corner $(CROSSING_CORNERS) --samples 10 \
 		-j $(RECORD_JOBS) $(RECORD_FLAGS) --out $(RECORDS)/drift-crossings
