@@ -1,5 +1,8 @@
 penbolo crosstalk on the drawn tile
 
+* The tile judges crosstalk alone, without the parking run of the column bench.
+.param parking_run=0
+
 * the victim and its neighbour in column 0 of the tile, then the column bench around them
 .include $ROOT/benches/lib/tile_pair.sp
 

@@ -88,6 +88,7 @@ vsupp_src vsupp_p 0 dc 1.8 pulse(1.8 1.8 45u 100n 100n 30u 4m)
 vsupp_park vsupp_s vsupp_p pwl(0 0 1 0)
 rsupp_src vsupp_s vsupp 20k
 .csparam vpark_level={vpark_level}
+.csparam parking_run={parking_run}
 
 * Lower gmin from its default of 1e-12 S, which would leak 3 pA from the
 * hold node. Integrate with Gear, since the trapezoidal rule rings
@@ -238,79 +239,81 @@ print dark_crosstalk_pct lit_crosstalk_pct crosstalk_pct
 * victim's samples, and the neighbour's own samples take the victim's code
 * from the line. Only the victim's dark level and charge are printed; no
 * row judges them, because what repeats in every frame joins the dark level.
-alter @ineighbour_signal[pulse] = [ 0 0 4034.7e-6 10e-9 10e-9 5.1e-3 12e-3 ]
-alter @vneighbour_sel1_strobe[pulse] = [ 0 0 39.7e-6 10e-9 10e-9 1.03e-3 4e-3 ]
-alter @vneighbour_supp_strobe[pulse] = [ 0 0 59.7e-6 10e-9 10e-9 2e-6 4e-3 ]
-alter @vneighbour_rst_strobe[pulse] = [ 0 0 49.7e-6 10e-9 10e-9 15e-6 4e-3 ]
-alter @vneighbour_rsel_strobe[pwl] = [ 0 0 4e-3 0 ]
-alter @vsupp_src[pulse] = [ $victim_level $victim_level 45e-6 100e-9 100e-9 30e-6 4e-3 ]
-let park_step = vpark_level - $victim_level
-set park_step = "$&park_step"
-set sel_points = ( 0 0 )
-set rst_points = ( 0 0 )
-set supp_points = ( 0 0 )
-set line_points = ( 0 0 )
-foreach frame_start 0 4000e-6 8000e-6
-  let cycle = 0
-  while cycle < 15
-    let start = $frame_start + 39.7e-6 + cycle * 69.4e-6
-    let t1 = start
-    let t2 = start + 10e-9
-    let t3 = start + 34.7e-6
-    let t4 = t3 + 10e-9
-    set sel_points = ( $sel_points "$&t1" 0 "$&t2" $supply "$&t3" $supply "$&t4" 0 )
-    let t1 = start + 10e-6
-    let t2 = t1 + 10e-9
-    let t3 = start + 25e-6
-    let t4 = t3 + 10e-9
-    set rst_points = ( $rst_points "$&t1" 0 "$&t2" $supply "$&t3" $supply "$&t4" 0 )
-    let t1 = start + 20e-6
-    let t2 = t1 + 10e-9
-    let t3 = start + 22e-6
-    let t4 = t3 + 10e-9
-    let t5 = start + 56e-6
-    let t6 = t5 + 10e-9
-    let t7 = start + 58e-6
-    let t8 = t7 + 10e-9
-    set supp_points = ( $supp_points "$&t1" 0 "$&t2" $supply "$&t3" $supply "$&t4" 0 "$&t5" 0 "$&t6" $supply "$&t7" $supply "$&t8" 0 )
-    let t1 = start + 55e-6
-    let t2 = t1 + 100e-9
-    let t3 = start + 59e-6
-    let t4 = t3 + 100e-9
-    set line_points = ( $line_points "$&t1" 0 "$&t2" $park_step "$&t3" $park_step "$&t4" 0 )
-    let cycle = cycle + 1
+if parking_run > 0
+  alter @ineighbour_signal[pulse] = [ 0 0 4034.7e-6 10e-9 10e-9 5.1e-3 12e-3 ]
+  alter @vneighbour_sel1_strobe[pulse] = [ 0 0 39.7e-6 10e-9 10e-9 1.03e-3 4e-3 ]
+  alter @vneighbour_supp_strobe[pulse] = [ 0 0 59.7e-6 10e-9 10e-9 2e-6 4e-3 ]
+  alter @vneighbour_rst_strobe[pulse] = [ 0 0 49.7e-6 10e-9 10e-9 15e-6 4e-3 ]
+  alter @vneighbour_rsel_strobe[pwl] = [ 0 0 4e-3 0 ]
+  alter @vsupp_src[pulse] = [ $victim_level $victim_level 45e-6 100e-9 100e-9 30e-6 4e-3 ]
+  let park_step = vpark_level - $victim_level
+  set park_step = "$&park_step"
+  set sel_points = ( 0 0 )
+  set rst_points = ( 0 0 )
+  set supp_points = ( 0 0 )
+  set line_points = ( 0 0 )
+  foreach frame_start 0 4000e-6 8000e-6
+    let cycle = 0
+    while cycle < 15
+      let start = $frame_start + 39.7e-6 + cycle * 69.4e-6
+      let t1 = start
+      let t2 = start + 10e-9
+      let t3 = start + 34.7e-6
+      let t4 = t3 + 10e-9
+      set sel_points = ( $sel_points "$&t1" 0 "$&t2" $supply "$&t3" $supply "$&t4" 0 )
+      let t1 = start + 10e-6
+      let t2 = t1 + 10e-9
+      let t3 = start + 25e-6
+      let t4 = t3 + 10e-9
+      set rst_points = ( $rst_points "$&t1" 0 "$&t2" $supply "$&t3" $supply "$&t4" 0 )
+      let t1 = start + 20e-6
+      let t2 = t1 + 10e-9
+      let t3 = start + 22e-6
+      let t4 = t3 + 10e-9
+      let t5 = start + 56e-6
+      let t6 = t5 + 10e-9
+      let t7 = start + 58e-6
+      let t8 = t7 + 10e-9
+      set supp_points = ( $supp_points "$&t1" 0 "$&t2" $supply "$&t3" $supply "$&t4" 0 "$&t5" 0 "$&t6" $supply "$&t7" $supply "$&t8" 0 )
+      let t1 = start + 55e-6
+      let t2 = t1 + 100e-9
+      let t3 = start + 59e-6
+      let t4 = t3 + 100e-9
+      set line_points = ( $line_points "$&t1" 0 "$&t2" $park_step "$&t3" $park_step "$&t4" 0 )
+      let cycle = cycle + 1
+    end
   end
+  alter @vneighbour_sel1_park[pwl] = [ $sel_points ]
+  alter @vneighbour_rst_park[pwl] = [ $rst_points ]
+  alter @vneighbour_supp_park[pwl] = [ $supp_points ]
+  alter @vsupp_park[pwl] = [ $line_points ]
+  tran 1u 9.0305m 0 2u
+  let dark_start = 1e99
+  let dark_end = 1e99
+  let lit_start = 1e99
+  let lit_end = 1e99
+  let park_sampled = 1e99
+  meas tran dark_start find v(col) at=4030.5u
+  meas tran dark_end find v(col) at=5030.5u
+  meas tran lit_start find v(col) at=8030.5u
+  meas tran lit_end find v(col) at=9030.5u
+  meas tran park_sampled find v(vsupp) at=4304.9u
+  if dark_start > 1e98 or dark_end > 1e98 or lit_start > 1e98 or lit_end > 1e98 or park_sampled > 1e98
+    echo "Error: column line measure failed with the neighbour parking and restarting"
+    quit 1
+  end
+  if abs(park_sampled - vpark_level) > 0.05
+    echo "Error: the VSupp line sits at $&park_sampled V in a park window, not at the park level"
+    quit 1
+  end
+  let cint_pf = @c.xcint_ref.c1[capacitance] * 1e12
+  let parking_dark_pc = (dark_end - dark_start) * cint_pf
+  let parking_charge_pc = (lit_end - lit_start) * cint_pf - parking_dark_pc
+  let still_dark_pc = $dark_list[2]
+  let still_charge_pc = $lit_list[2] - still_dark_pc
+  let parking_dark_shift_pct = (parking_dark_pc - still_dark_pc) / 5 * 100
+  let parking_charge_shift_pct = (parking_charge_pc - still_charge_pc) / 5 * 100
+  echo "neighbour parking and restarting in every row slot"
+  print parking_dark_pc parking_charge_pc parking_dark_shift_pct parking_charge_shift_pct
 end
-alter @vneighbour_sel1_park[pwl] = [ $sel_points ]
-alter @vneighbour_rst_park[pwl] = [ $rst_points ]
-alter @vneighbour_supp_park[pwl] = [ $supp_points ]
-alter @vsupp_park[pwl] = [ $line_points ]
-tran 1u 9.0305m 0 2u
-let dark_start = 1e99
-let dark_end = 1e99
-let lit_start = 1e99
-let lit_end = 1e99
-let park_sampled = 1e99
-meas tran dark_start find v(col) at=4030.5u
-meas tran dark_end find v(col) at=5030.5u
-meas tran lit_start find v(col) at=8030.5u
-meas tran lit_end find v(col) at=9030.5u
-meas tran park_sampled find v(vsupp) at=4304.9u
-if dark_start > 1e98 or dark_end > 1e98 or lit_start > 1e98 or lit_end > 1e98 or park_sampled > 1e98
-  echo "Error: column line measure failed with the neighbour parking and restarting"
-  quit 1
-end
-if abs(park_sampled - vpark_level) > 0.05
-  echo "Error: the VSupp line sits at $&park_sampled V in a park window, not at the park level"
-  quit 1
-end
-let cint_pf = @c.xcint_ref.c1[capacitance] * 1e12
-let parking_dark_pc = (dark_end - dark_start) * cint_pf
-let parking_charge_pc = (lit_end - lit_start) * cint_pf - parking_dark_pc
-let still_dark_pc = $dark_list[2]
-let still_charge_pc = $lit_list[2] - still_dark_pc
-let parking_dark_shift_pct = (parking_dark_pc - still_dark_pc) / 5 * 100
-let parking_charge_shift_pct = (parking_charge_pc - still_charge_pc) / 5 * 100
-echo "neighbour parking and restarting in every row slot"
-print parking_dark_pc parking_charge_pc parking_dark_shift_pct parking_charge_shift_pct
 .endc
