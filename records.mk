@@ -11,7 +11,7 @@ CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_h
 
 # run each block's shortest bench once at the crossings of the ranges
 crossings: all
-	signoff sim benches/crossings.toml charge range swing suppression comparator \
+	signoff sim benches/crossings.toml charge range column swing suppression comparator \
 		--corner $(CROSSING_CORNERS) --samples 0 $(RECORD_FLAGS) -j $(RECORD_JOBS) --out $(RECORDS)/crossings
 
 # run the charge bench on 100 mismatch samples at typical

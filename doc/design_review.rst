@@ -238,3 +238,28 @@ the row or printed figure that shows it.
        1 % of 5 pC of the straight line through the dark and +5 nA column outputs.
      - Row range and the crossing record.
 
+   * - E8
+     - At ss, 70 C and 4.5 V with high passives the drift row reads 0.445 % nominal and misses in five of
+       ten mismatch samples (0.613 % at 140 nA), because the sink follows a common drift short at low codes
+       and the floor search's residual has the same sign there.
+     - serious
+     - A second recorded attempt: the column reference's sink leg has five triode devices at vsref 2.55 V
+       and a W=4.5 mirror, which centres the drift error over the code range without taking the top of
+       the sink's range. The analysis and the levers that remain are in the drift design note.
+     - Rows drift (ten samples at tt) and drift_corners, and `make drift-crossings`, the drift row with ten
+       samples at every crossing, in the mismatch record.
+   * - E9
+     - An idle unit's sink keeps running from vrst at 144 to 268 nA, about 19 uA a column and 3 mA across
+       the array, and no bench measures it.
+     - moderate
+     - The power bench prints the idle current from vrst, parked and unparked. When a frame ends, the park
+       level (1.0 V, below the VSupp span) is sampled onto nhold, so the sink runs at a few nanoamperes
+       with its mirror and cascode saturated. The datasheet gives the array's power.
+     - Row idle_current (at most 20 nA) at every corner, from the power bench.
+   * - R16
+     - A stopped sink restarts with about 270 fC of gate charge on vbn, which would put 2.7 to 5.4 % of
+       5 pC on every integrating unit of the column.
+     - serious
+     - The sink is parked, never stopped. Its restart repeats in every frame and joins the dark level.
+     - The power bench's restart time, and the column bench, which prints the victim's dark level and
+       charge with its neighbour parking and restarting in every row slot.
