@@ -91,3 +91,23 @@ Commit d882747 in its worktree, the same as run E but with vcl at 1.88 V instead
 Every figure of run E came out the same to the digits printed there except the range at ff_hot_low_supply, 0.104 / 0.192 / 0.218% at 140 nA / own / 260 nA (0.251% at the node). Every row is met at every crossing; the range row's worst stays 0.439% (ff_cold_high_rc, 260 nA).
 
 The column bench, run once at the crossings (`signoff sim benches/crossings.toml column --corner ss_cold_low_rc,ff_hot_low_supply,ss_hot_low_supply,ff_cold_high_rc --schematic --samples 0 -j 2`, not part of the target), gave a crosstalk of 0.0019, 0.0016, 0.0057 and 0.0006% of 5 pC at the four crossings, against at most 0.1%, with the neighbour's node at -5 nA held at 0.88 V or more.
+
+## Run G: commit 3b68bf9, the array element extracted
+
+Commit 3b68bf9 with only the record documents changed in the work tree: reset level 2.0 V, vnc 1.8 V, the clamp at vcl 1.88 V, the mirror output at W=6.25, the reference leg of the drift note's second attempt (five triode devices at vsref 2.55 V, mirror W=4.5), and the unit drawn to tile. The readout unit is simulated from its extracted layout (capacitance only), the column blocks from their schematics. The target now runs the column bench too. Command `make crossings RECORD_JOBS=4`, 2.5 minutes (the flag that runs the schematics is now RECORD_FLAGS).
+
+| crossing | range at the column, worst of 140 nA / own / 260 nA | -2 nA node, lowest | +5 nA node, highest | -2 nA column line, lowest | crosstalk | neighbour's node at -5 nA, lowest | victim's dark level with the neighbour parking |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | 0.426% | 1.331 V | 3.764 V | 0.380 V | 0.0122% | 0.880 V | +0.242% of 5 pC |
+| ff_hot_low_supply | 0.195% | 1.325 V | 3.728 V | 0.550 V | 0.0112% | 1.081 V | +0.231% |
+| ss_hot_low_supply | 0.032% | 1.450 V | 3.398 V | 0.597 V | 0.0158% | 1.018 V | +0.347% |
+| ff_cold_high_rc | 0.455% | 1.456 V | 3.397 V | 0.586 V | 0.0118% | 0.945 V | +0.173% |
+
+| crossing | column charge, 140 nA to 260 nA | follower gain | swing | INL | sink at code 0 / 1023 | comparator |
+|---|---|---|---|---|---|---|
+| ss_cold_low_rc | 4.953 to 4.977 pC | 0.9971 | 1.715 V | 0.545% | 89.4 / 279.5 nA | all ok, trip -0.125 mV, 107 to 109 ns |
+| ff_hot_low_supply | 4.933 to 4.984 pC | 0.9964 | 1.723 V | 0.394% | 105.6 / 293.2 nA | all ok, trip -0.125 mV, 98 to 99 ns |
+| ss_hot_low_supply | 4.963 to 5.017 pC | 0.9967 | 1.352 V | 0.113% | 91.1 / 301.9 nA | all ok, trip -0.125 mV, 121 to 124 ns |
+| ff_cold_high_rc | 4.992 to 5.036 pC | 0.9964 | 1.367 V | 0.183% | 102.1 / 275.5 nA | all ok, trip -0.375 mV, 81 ns |
+
+Every row is met at every crossing. The worst charge error is 1.50% (ss_cold_low_rc at 70 C on 4.5 V, row charge_hot_low_supply), the range's 0.455% (ff_cold_high_rc), the crosstalk's 0.0158% against 0.1%, and the INL's 0.545% against 1%. The sink at code 1023 is 275.5 nA at ff_cold_high_rc, just above the 275 nA that the plan keeps for a 260 nA bolometer's mirrored current with mismatch; with the mirror at 1.04 times the bias that current is 271 nA nominal. The parking figure is printed, not judged: it repeats in every frame and joins the dark level, and the victim's charge moves by at most 0.021% of 5 pC with the neighbour parking.

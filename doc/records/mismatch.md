@@ -141,3 +141,22 @@ After: commit b03a8b1 (five reference triode devices at vsref 2.55 V, mirror W=4
 | ff_hot | 0.307 to **0.525%** | **1** | 0.472% | 0.278 to 0.431% | 0 | 0.329% |
 
 The tt, ss_cold and ff_hot rows after the change come from `signoff sim signoff/penbolo.toml residual --corner tt,ss_cold,ff_hot --schematic -j 2` on the same tree (1.6 minutes). Each worst is the drift at 140 nA, where the sink follows the drift short and the floor search's residual adds to it. After the change rows drift, drift_corners, residual and residual_corners are met at every corner and crossing; the worst drift is 0.481% (ss_hot_low_supply sample 4, 140 nA), 0.019% inside the 0.5% limit, and the worst residual 0.186% (ff_hot sample 5). Before, the drift row missed at ss_hot_low_supply (nominal and four samples) and in one ff_hot sample. The analysis and the levers left are in the design note "Tracking a common drift", "Attempt 2: the reference leg re-centred".
+
+## All four targets on commit 36b55e2, extracted unit
+
+Commit 36b55e2 with every change of the array element in: reset level 2.0 V, vnc 1.8 V, the clamp at vcl 1.88 V, the mirror output at W=6.25, the reference leg of the drift note's second attempt, and the unit drawn to tile. The readout unit is simulated from its extracted layout (capacitance only) and the column blocks from their schematics, and every charge figure is the column line's step times C_INT. Each command was `make TARGET RECORD_JOBS=8` in the work tree, whose only change from the commit was in the design review document.
+
+| target | time | row figures, worst | samples over the limit |
+|---|---|---|---|
+| `make charge-samples-100` | 2.3 min | charge 1.240% (tt sample 80), column charge 4.938 to 5.038 pC over the three bias levels | 0 of 300 runs |
+| `make mismatch-corners` | 1.0 min | charge 1.076% at ss_cold, 1.636% at ff_hot (sample 3); residual 0.136% at ss_cold, 0.157% at ff_hot; drift 0.305% at ss_cold, 0.413% at ff_hot (sample 6) | none |
+| `make drift-crossings` | 0.7 min | see the table below | none |
+
+| crossing | drift_pct over 10 samples | drift_pct nominal | error_pct (residual) over 10 samples |
+|---|---|---|---|
+| ss_cold_low_rc | 0.268 to 0.307% | 0.288% | 0.053 to 0.139% |
+| ff_hot_low_supply | 0.291 to 0.387% | 0.254% | 0.047 to 0.162% |
+| ss_hot_low_supply | 0.337 to 0.404% | 0.370% | 0.062 to 0.163% |
+| ff_cold_high_rc | 0.215 to 0.300% | 0.290% | 0.049 to 0.170% |
+
+Every row is met in every sample. On the extracted unit the drift at ss_hot_low_supply reads 0.404% at worst, against 0.481% on the schematic of commit b03a8b1 (previous section), which ran before the reset level and vnc moved.
