@@ -63,7 +63,11 @@ vrow_supp row_supp 0 pwl(0 2.9 3323u 2.9 3323.01u 3.66 3357.7u 3.66 3357.71u 3.8
 + 8017.31u 3.09 8052u 3.09 8052.01u 3.64 8086.7u 3.64 8086.71u 2.06 8121.4u 2.06 8121.41u 2.95 8156.1u 2.95
 + 8156.11u 1.86 8190.8u 1.86 8190.81u 1.99 8225.5u 1.99 8225.51u 2.9 8260.2u 2.9 8260.21u 3.26 8294.9u 3.26
 + 8294.91u 2.49 8329.6u 2.49 8329.61u 3.06 8364.3u 3.06 8364.31u 2.9)
-bvsupp vsupp_src 0 v = v(code) + v(move) * v(away) * (v(row_supp) - v(code))
+* In every slot the line also carries the park level for 4 us, for the unit whose frame has just
+* been read, 20 us into the slot.
+vpark_window park_window 0 pulse(0 1 3343.01u 100n 100n 4u 34.7u)
+bvsupp vsupp_src 0 v = (v(code) + v(move) * v(away) * (v(row_supp) - v(code))) * (1 - v(move) * v(away) * v(park_window))
++ + v(move) * v(away) * v(park_window) * {vpark_level}
 rvsupp vsupp_src vsupp 20k
 
 * another row's follower and row select on the column line, as in the unit, deselected while this

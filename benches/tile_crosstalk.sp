@@ -11,4 +11,5 @@ penbolo crosstalk on the drawn tile
 .include $ROOT/build/xschem/column_comparator.spice
 .include $ROOT/benches/lib/column_frames.sp
 
+
 .end

@@ -18,11 +18,11 @@ COLUMN_LINES = ("vbn", "vsupp", "col")
 # during a frame or while other rows of the column are read.
 SWINGS = {
     # signal nets
-    "nint": 1.71,    # 5 pC on the low-corner C_INT of 2.92 pF
-    "nfol": 1.71,    # follower output, follows nint
-    "col": 2.3,      # column line, 0.6 to 2.9 V
-    "vsupp": 2.2,    # VSupp line, 1.8 to 4.0 V
-    "nhold": 2.2,    # sampled from vsupp, a neighbour's or onto nint
+    "nint": 2.47,    # -2 to +5 nA and one code of residual on the low-corner C_INT of 2.94 pF
+    "nfol": 2.47,    # follower output, follows nint
+    "col": 2.65,     # column line, 0.35 to 3.0 V over the bipolar range
+    "vsupp": 3.0,    # VSupp line, 1.0 V park level to 4.0 V at code 1023
+    "nhold": 3.0,    # sampled from vsupp, a neighbour's or onto nint
     # bolometer terminals, 0 V deselected to 2.7 V at 270 nA on 10 MOhm
     "bol1": 2.7, "bol2": 2.7, "bol3": 2.7, "bol4": 2.7,
     # injection drains and mirror nodes, bounded by the rail

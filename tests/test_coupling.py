@@ -46,20 +46,20 @@ def test_known_coupling():
     result = run_case("coupling_known.spice")
     assert result.returncode == 0, result.stderr
     rows = table_of(result.stdout)
-    assert rows["nint"] == pytest.approx([0.1, 1.71, 0.171], abs=1e-4)
-    assert rows["vsupp"] == pytest.approx([0.05, 2.2, 0.11], abs=1e-4)
-    assert rows["col"] == pytest.approx([0.02, 2.3, 0.046], abs=1e-4)
+    assert rows["nint"] == pytest.approx([0.05, 2.47, 0.1235], abs=1e-4)
+    assert rows["vsupp"] == pytest.approx([0.05, 3.0, 0.15], abs=1e-4)
+    assert rows["col"] == pytest.approx([0.02, 2.65, 0.053], abs=1e-4)
     assert rows["supp"] == pytest.approx([0.01, 5.5, 0.055], abs=1e-4)
     assert rows["net7"] == pytest.approx([0.2, 0.01, 0.002], abs=1e-4)
     assert rows["vss"][2] == 0.0
-    assert total_of(result.stdout) == pytest.approx(0.384, abs=1e-4)
+    assert total_of(result.stdout) == pytest.approx(0.3835, abs=1e-4)
 
 
 def test_over_limit_fails():
-    print("coupling: 0.3 fF from nint is 0.51 fC, over the limit")
+    print("coupling: 0.21 fF from nint is 0.52 fC, over the limit")
     result = run_case("coupling_over.spice")
     assert result.returncode != 0
-    assert total_of(result.stdout) == pytest.approx(0.513, abs=1e-4)
+    assert total_of(result.stdout) == pytest.approx(0.5187, abs=1e-4)
 
 
 def test_net_without_swing_fails():
@@ -104,13 +104,13 @@ def test_array_known_coupling():
     assert result.returncode == 0, result.stderr
     rows = table_of(result.stdout)
     assert rows["supp_row1"] == pytest.approx([0.02, 5.5, 0.11], abs=1e-4)
-    assert rows["vsupp_column1"] == pytest.approx([0.05, 2.2, 0.11], abs=1e-4)
-    assert rows["unit_row1_column2.nint"] == pytest.approx([0.01, 1.71, 0.0171], abs=1e-4)
+    assert rows["vsupp_column1"] == pytest.approx([0.05, 3.0, 0.15], abs=1e-4)
+    assert rows["unit_row1_column2.nint"] == pytest.approx([0.01, 2.47, 0.0247], abs=1e-4)
     assert rows["bol2_row0_column1"] == pytest.approx([0.02, 2.7, 0.054], abs=1e-4)
     assert rows["a_10_20#"] == pytest.approx([0.2, 0.01, 0.002], abs=1e-4)
     assert rows["suppb"] == pytest.approx([0.01, 5.5, 0.055], abs=1e-4)
     assert "col_column2" not in rows
-    assert total_of(result.stdout) == pytest.approx(0.3481, abs=1e-4)
+    assert total_of(result.stdout) == pytest.approx(0.3957, abs=1e-4)
 
 
 def test_array_integration_node():
@@ -119,8 +119,8 @@ def test_array_integration_node():
     assert result.returncode == 0, result.stderr
     rows = integration_table_of(result.stdout)
     assert rows["rst_row1"] == pytest.approx([0.1, 5.5, 0.55], abs=1e-4)
-    assert rows["unit_row1_column0.nint"] == pytest.approx([0.02, 1.71, 0.0342], abs=1e-4)
-    assert rows["col_column1"] == pytest.approx([0.01, 2.3, 0.023], abs=1e-4)
+    assert rows["unit_row1_column0.nint"] == pytest.approx([0.02, 2.47, 0.0494], abs=1e-4)
+    assert rows["col_column1"] == pytest.approx([0.01, 2.65, 0.0265], abs=1e-4)
     assert "vpc_row1" not in rows
     assert "vss" not in rows
 

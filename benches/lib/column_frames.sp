@@ -93,8 +93,12 @@ rsupp_src vsupp_s vsupp 20k
 * Lower gmin from its default of 1e-12 S, which would leak 3 pA from the
 * hold node. Integrate with Gear, since the trapezoidal rule rings
 * numerically on the stiff injection nodes. Tie every node to ground through
-* 1e16 Ohm, so that the extracted units' operating points converge at -20 C.
-.options gmin=1e-15 method=gear rshunt=1e16
+* 1e14 Ohm, so that the operating points of two extracted units, or of the
+* whole extracted tile, converge at -20 C. With the channel benches' 1e16 Ohm
+* they fall back to ngspice's transient operating point there, which in the
+* tile leaves vbn unsettled near 0.2 V and every search on code 0. The tie
+* leaks at most 50 fA from any node, alike in every neighbour case.
+.options gmin=1e-15 method=gear rshunt=1e14
 
 * Calibrate each unit at its bolometer's own bias by a floor search of its
 * code, with that unit selected, reset and sampling and the other idle. The
@@ -154,12 +158,11 @@ foreach unit 1 2
     set neighbour_code = $code
   end
 end
-alter vvictim_sel1_strobe dc = 0
-alter vvictim_rst_strobe dc = 0
-alter vvictim_supp_strobe dc = 0
-alter vneighbour_sel1_strobe dc = 0
-alter vneighbour_rst_strobe dc = 0
-alter vneighbour_supp_strobe dc = 0
+
+* Leave the neighbour selected, reset and sampling for each transient's
+* operating point, the state its search converged in. With both units idle
+* that point needs ngspice's transient fallback at -20 C. The strobes start
+* the transient at their pulse values, and the first frame settles every node.
 let victim_level = 1.8 + $victim_code * 2.2 / 1023
 let neighbour_level = 1.8 + $neighbour_code * 2.2 / 1023
 set victim_level = "$&victim_level"
@@ -167,6 +170,13 @@ set neighbour_level = "$&neighbour_level"
 alter vsupp_src dc = $victim_level
 alter @vsupp_src[pulse] = [ $victim_level $neighbour_level 45e-6 100e-9 100e-9 30e-6 4e-3 ]
 echo "victim code $victim_code, neighbour code $neighbour_code"
+
+* A search that ends on a rail code found no balance, so the frames below
+* would not start from a calibrated dark level.
+if $victim_code = 0 or $victim_code = 1023 or $neighbour_code = 0 or $neighbour_code = 1023
+  echo "Error: a search ended on a rail code (victim $victim_code, neighbour $neighbour_code)"
+  quit 1
+end
 
 * three neighbour cases, the victim's dark and lit charge in each
 set cases = ( -5e-9 0 10e-9 )
@@ -195,6 +205,13 @@ foreach amplitude $cases
   let neighbour_na = $amplitude * 1e9
   echo "neighbour case $&neighbour_na nA"
   print neighbour_na dark_pc lit_pc neighbour_low
+
+  * The calibrated dark frame leaves about one code of residual (0.3 pC),
+  * and the lit frame adds 5 pC; anything far from that is a failed run.
+  if abs(dark_pc) > 1 or lit_pc - dark_pc < 4 or lit_pc - dark_pc > 6
+    echo "Error: the victim's frames are not calibrated (dark $&dark_pc pC, lit $&lit_pc pC)"
+    quit 1
+  end
   set dark_list = ( $dark_list "$&dark_pc" )
   set lit_list = ( $lit_list "$&lit_pc" )
 end

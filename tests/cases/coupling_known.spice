@@ -3,7 +3,7 @@
 X1 nsrc nhold net7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
 X2 net7 nhold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
 X3 vsupp supp nhold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-Cw1 nint nhold 1e-16
+Cw1 nint nhold 5e-17
 Cw2 nhold vsupp 5e-17
 Cw3 col nhold
 + 2e-17

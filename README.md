@@ -16,7 +16,7 @@ voltage VSupp, removes each bolometer's own share.
         |                                                         |
   [injection x4, select] -- vinj                        [injection replica] -- vinj
         |                                                         |
-  [cascoded PMOS mirror, ratio 1.032]                   [PMOS mirror] --> [sink-leg replica] --vbn--+
+  [cascoded PMOS mirror, ratio 1.042]                   [PMOS mirror] --> [sink-leg replica] --vbn--+
         |                                                         \--> [load diode] --> column load |
   vrst -[reset]--+------ nint ------+--[body-tied follower]--[row select]-- col --------------------+
                  |          |                                              |                      |

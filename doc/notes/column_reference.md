@@ -39,7 +39,7 @@ The table is for the six-device leg. With the five-device leg at vsref 2.55 V ("
 
 The load current rises by 1.9% from 0.6 V to 2.9 V on the column line at tt. The cell draws 0.63 uA from vdd besides the column load.
 
-With the readout unit's schematic in the same run (bol1 selected, reset closed at vrst, sample switch closed at VSupp = vsref), the net current into the integration node stayed between 1.83% and 2.15% of bias from 4.5 to 5.5 V and from -20 to 70 C at tt. The unit's mirror ratio, about 1.02 when this was run (1.032 now), accounts for the 2%.
+With the readout unit's schematic in the same run (bol1 selected, reset closed at vrst, sample switch closed at VSupp = vsref), the net current into the integration node stayed between 1.83% and 2.15% of bias from 4.5 to 5.5 V and from -20 to 70 C at tt. The unit's mirror ratio, about 1.02 when this was run (1.042 by width now), accounts for the 2%.
 
 With vnc at 2.2 V the reference leg's cascode and mirror device stay at least 0.2 V above their saturation voltages at the three corners and the four crossings (see the readout unit's note on headroom at slow process and 70 C). That margin is set by vnc. vnc is now 1.8 V for the bipolar range, which leaves the reference leg's mirror 0.21 V above its saturation voltage at ff, 0.14 V at tt and 0.04 V at ss, each at 70 C on 4.5 V (readout unit's note, bench levels).
 

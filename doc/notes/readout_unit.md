@@ -116,7 +116,7 @@ The other rows, run with `signoff sim signoff/penbolo.toml swing charge suppress
 
 **Charge injection on the hold node.** A sample gate of NMOS W=1 and PMOS W=2 left nhold 1.5 mV above VSupp after the strobe, 0.15 nA of sink. Fix: W=0.42 on both sides.
 
-**Mirror ratio.** With the ratio at 1.02 the charge came out 1.3% low at tt. Injection loss, the parasitics of nint and the output conductance over the swing take more than the ratio returned. Fix: ratio 1.025. Adding the estimated wire loads to the schematic (20 fF on nint) then left the main bench's charge 1.1% low at tt and 1.8% low at ff_hot, so the ratio is now 1.032.
+**Mirror ratio.** With the ratio at 1.02 the charge came out 1.3% low at tt. Injection loss, the parasitics of nint and the output conductance over the swing take more than the ratio returned. Fix: ratio 1.025. Adding the estimated wire loads to the schematic (20 fF on nint) then left the main bench's charge 1.1% low at tt and 1.8% low at ff_hot, so the ratio went to 1.032. On the unit redrawn to tile, with every charge read at the column line after the follower's gain of 0.994 to 0.997, the charge bench on the extracted unit gave -0.6 to -2.3% at the three corners, all low (ff_hot worst), so the output stack is now W=6.25, a width ratio of 1.042, and the same bench gives 0.02 to 1.42% (`signoff sim signoff/penbolo.toml charge --corner tt,ss_cold,ff_hot --samples 0`, extracted, commit 69bacdc). The unit's mirror row reads 1.038 to 1.040, inside its window of 1.02 to 1.045.
 
 **First frame measured from the operating point.** The charge bench first gave 2.3% at ff_hot, and the hold bench 0.21%. In both, the first sample moved nhold from the level the operating point left it at, and VBN was still recovering from that step while the frame was measured. Fix: each bench runs a first frame or sample before the measured one. The hold bench still prints step_change_pct, the change after a sample that stepped nhold across the whole span, which holds VBN's recovery.
 
@@ -139,3 +139,5 @@ The other rows, run with `signoff sim signoff/penbolo.toml swing charge suppress
 **String tests in the control block.** A loop over the words victim and neighbour with `if $unit eq victim` never took the first branch, since ngspice compares numbers there. Fix: the loop runs over 1 and 2.
 
 **Clamp leaking into a heating pixel's -2 nA frame.** With vcl at 1.9 V, a scratch copy of the range bench whose -2 nA frame at 260 nA also carried a current ramp from -3.55 to +3.55 nA (the 7.1 nA of a heating 260 nA pixel, with no thermal model) dipped to 1.27 to 1.30 V at ff_hot, and the clamp's leak there moved the -2 nA charge by 0.41% of 5 pC on 5.5 V and 0.75% on 4.5 V against the same run with vcl at 0 V; range_pct came out 0.93% on 5.5 V. Fix: vcl at 1.88 V, which still holds a -5 nA node above the sink's knee at every corner; the leak's share fell to 0.30 and 0.39% and range_pct in that run to 0.82% on 5.5 V (0.52% with the clamp off, so most of it is not the clamp). Run: `signoff sim build/scratch/scratch.toml range_heat --corner ff_hot --schematic --samples 0 --at vdd=4.5,5.5 --at vcl_level=0,1.85,1.88,1.9`, a scratch configuration and deck outside the project; the heating pixel's own bench does not exist yet, so this is an estimate for it.
+
+**Crosstalk on the tile read from uncalibrated frames at -20 C.** In the first CI run with the tile's row (commit b266f4c), the tile's crosstalk bench passed at ss_cold with 0.0 %. Every operating point of that run had fallen back to ngspice's transient operating point, which left vbn near 0.2 V, unsettled on its 28 pF, so both searches ended on code 0, the victim's node rose to the rail in every frame and its charges were equal in all three cases. The column bench's operating points at ss_cold also needed the fallback, but converged to the right state. Cause: with the whole tile extracted, the 1e16 Ohm tie to ground that the channel benches use is too weak for the -20 C operating points to converge. Fix: the column and tile benches tie every node through 1e14 Ohm (at most 50 fA from any node, alike in every case), and every operating point then converges at all three corners; both benches now fail when a search ends on a rail code or when the victim's dark or lit charge is far from a calibrated frame (dark over 1 pC, lit less dark outside 4 to 6 pC).
