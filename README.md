@@ -32,55 +32,70 @@ voltage VSupp, removes each bolometer's own share.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: how the channel works, its pins,
 levels, timing, key parameters, curves and known limits.
 
-Every figure below comes from one `.ci/run` of commit 5c4197b in a clean clone with an empty HOME (2 min 26 s on
-8 cores, 10.3 CPU-minutes of user and system time for the build, the tests and both sign-offs; the runs of commits
-8a8159d and 28aedeb printed the same 121 figures). The readout unit is simulated from its
-extracted layout (capacitance only), and the column reference and the comparator from their schematics;
-signoff's own table calls such a run "on the schematic" because the column blocks have no layout. Worst values
-over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives) and ff_hot (5.5 V, 70 C, low
-passives). Rows marked "10 samples" take ten fixed-seed mismatch samples at tt, and the rows below them hold the
-same figure nominal at each corner. Both configurations ended SIGNOFF PASS.
+Every figure below comes from one `.ci/run` of commit 00470a5 in a clean clone with an empty HOME (5 min 44 s on
+8 cores, 23.7 CPU-minutes of user and system time for the build, the tests and the three sign-offs). The
+readout unit is simulated from its extracted layout (capacitance only), and the column reference and the
+comparator from their schematics; signoff's own table calls such a run "on the schematic" because the column
+blocks have no layout. Worst values over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives)
+and ff_hot (5.5 V, 70 C, low passives). Rows marked "10 samples" take ten fixed-seed mismatch samples at tt,
+and the rows below them hold the same figure nominal at each corner. Every charge figure is the column line's
+step times that corner's C_INT. All three configurations ended SIGNOFF PASS, and signoff/pending is empty.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| residual bias error after the channel's own calibration | at most 0.5 % | 0.148 % | 0.041 % | 0.100 % | main |
-| integrated charge error, 5 nA for 1 ms | at most 3 % | 0.91 % | 0.63 % | 1.65 % | main |
-| output swing at the follower | at least 1.2 V | 1.546 V | 1.348 V | 1.713 V | swing |
-| INL over that swing | at most 1 % | 0.031 % | 0.008 % | 0.041 % | swing |
-| sink at code 0 | at most 140 nA | 99.3 nA | 90.5 nA | 108.0 nA | suppression |
-| sink at code 1023 | at least 260 nA | 294.8 nA | 285.1 nA | 303.7 nA | suppression |
-| residual at 140, 200 and 260 nA, code found by the search on the model | at most 0.5 % | 0.176 % over 10 samples | | | residual |
-| the same, nominal | at most 0.5 % | 0.151 % | 0.165 % | 0.082 % | residual |
-| sink change over 2 ms of hold at 70 C | at most 0.2 % | 0.0037 % | 0.0042 % | 0.0039 % | hold |
-| charge error at 140 nA, own bias and 260 nA | at most 3 % | 1.36 % over 10 samples | | | charge |
-| the same, nominal | at most 3 % | 0.90 % | 0.63 % | 1.63 % | charge |
-| the same at 70 C on 4.5 V | at most 3 % | 1.21 % | 1.07 % | 1.38 % | charge |
-| swing and INL at 70 C on 4.5 V | at least 1.2 V, at most 1 % | 1.518 V, 0.011 % | 1.389 V, 0.013 % | 1.722 V, 0.015 % | swing |
-| channel power at 5.0 V | at most 30 uW | 11.2 uW | | | power |
-| model against transistors on integrated output, the model's code on both | at most 2 % of full scale | 0.575 % | 0.497 % | 0.737 % | model |
-| residual after a common 2.5 % bolometer drift, at 140, 200 and 260 nA | at most 0.5 % | 0.405 % over 10 samples | | | residual |
-| the same, nominal | at most 0.5 % | 0.385 % | 0.342 % | 0.378 % | residual |
-| residual of a dark frame with moving column and VSupp lines | at most 0.5 % | 0.013 % | 0.007 % | 0.049 % | frame |
-| charge error with moving column and VSupp lines | at most 3 % | 0.02 % | 0.45 % | 0.80 % | frame |
-| input-referred noise over 1 ms, an estimate from .noise (stretch) | at most 50 pA rms | 10.0 pA | 9.3 pA | 10.8 pA | noise |
+| residual bias error after the channel's own calibration | at most 0.5 % | 0.092 % | 0.144 % | 0.082 % | main |
+| integrated charge error, 5 nA for 1 ms | at most 3 % | 0.60 % | 0.81 % | 1.33 % | main |
+| output swing at the follower | at least 1.2 V | 1.543 V | 1.371 V | 1.696 V | swing |
+| INL over that swing | at most 1 % | 0.200 % | 0.137 % | 0.279 % | swing |
+| sink at code 0 | at most 140 nA | 97.7 nA | 89.4 nA | 105.8 nA | suppression |
+| sink at code 1023 | at least 260 nA | 287.3 nA | 279.5 nA | 294.2 nA | suppression |
+| residual at 140, 200 and 260 nA, code found by the search on the model | at most 0.5 % | 0.185 % over 10 samples | | | residual |
+| the same, nominal | at most 0.5 % | 0.093 % | 0.147 % | 0.082 % | residual |
+| sink change over 2 ms of hold at 70 C | at most 0.2 % | 0.0035 % | 0.0035 % | 0.0036 % | hold |
+| charge error at 140 nA, own bias and 260 nA | at most 3 % | 0.89 % over 10 samples | | | charge |
+| the same, nominal | at most 3 % | 0.64 % | 0.76 % | 1.39 % | charge |
+| the same at 70 C on 4.5 V | at most 3 % | 0.94 % | 0.75 % | 1.35 % | charge |
+| swing and INL at 70 C on 4.5 V | at least 1.2 V, at most 1 % | 1.545 V, 0.177 % | 1.352 V, 0.113 % | 1.723 V, 0.394 % | swing |
+| channel power at 5.0 V | at most 30 uW | 11.5 uW | | | power |
+| model against transistors on integrated output, the model's code on both | at most 2 % of full scale | 0.577 % | 0.489 % | 0.727 % | model |
+| residual after a common 2.5 % bolometer drift, at 140, 200 and 260 nA | at most 0.5 % | 0.394 % over 10 samples | | | residual |
+| the same, nominal | at most 0.5 % | 0.279 % | 0.285 % | 0.321 % | residual |
+| residual of a dark frame with moving column and VSupp lines | at most 0.5 % | 0.025 % | 0.074 % | 0.042 % | frame |
+| charge error with moving column and VSupp lines | at most 3 % | 0.13 % | 0.61 % | 0.58 % | frame |
+| -2 nA charge off the line through the dark and +5 nA outputs, at 140 nA, own bias and 260 nA | at most 1 % of 5 pC | 0.058 % | 0.085 % | 0.419 % | range |
+| change of a unit's charge while another unit of its column integrates -5, 0 or +10 nA | at most 0.1 % of 5 pC | 0.0134 % | 0.0126 % | 0.0136 % | column |
+| the same on two units of the extracted 2 x 2 tile | at most 0.1 % of 5 pC | 0.0134 % | 0.0126 % | 0.0134 % | tile_crosstalk |
+| current that an idle unit draws from vrst, its sink parked | at most 20 nA | 5.98 nA | 2.37 nA | 10.65 nA | power |
+| input-referred noise over 1 ms, an estimate from .noise (stretch) | at most 50 pA rms | 9.9 pA | 9.2 pA | 10.6 pA | noise |
 | failures of the search logic's self-checking bench around the model (45 cases) | 0 | 0 | | | logic |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
 | routing and DRC violations of the stock OpenROAD flow (sky130hd) | 0 | 0 | | | flow |
 | worst setup and hold slack at the slow and fast corners, 5 % derate, 100 ns clock | at least 0 ns | 77.85 ns, 0.298 ns | | | flow |
 
-The unit's own configuration, `signoff/readout_unit.toml`, signs off the drawn unit (SIGNOFF PASS in the same
-run): no DRC error in KLayout's deck or Magic's full rules, an LVS match of 55 devices and 20 ports, 100.0 um x
-99.9 um, and its mirror ratio of 1.029 to 1.030 over the corners against the project's window of 1.02 to 1.045.
-The extracted coupling onto the hold node times each net's swing adds up to 0.324 fC against a budget of 0.5 fC
-(`make coupling`). The four planted faults are caught in the same run: the column load drawn short (power), the
-reference leg's triode stack one device short (residual_corners, through the fitted sink table), the search
-clearing the wrong trial bit (logic_bench) and the follower drawn without its deep n-well (LVS).
+The drift, frame, corner, 70 C, range, crosstalk and idle-current rows are the project's own. The unit's
+configuration, `signoff/readout_unit.toml`, signs off the drawn unit (SIGNOFF PASS in the same run): no DRC
+error in KLayout's deck or Magic's full rules, an LVS match of 56 devices and 21 ports, exactly 100 um x 100 um,
+and its mirror ratio of 1.038 to 1.040 over the corners against the project's window of 1.02 to 1.045. The
+tile's configuration, `signoff/readout_tile.toml`, signs off four units placed by abutment (200 um x 200 um, no
+DRC error, LVS of 224 devices and 48 ports) with the crosstalk row above on the extracted tile. Among its eight
+neighbours, the unit's extracted coupling onto its hold node times each net's swing adds up to 0.464 fC against
+a budget of 0.5 fC (`make coupling`, outside CI). The four planted faults are caught in the same run: the column
+load drawn short (power), the reference leg's triode stack one device short (residual_corners, through the
+fitted sink table), the search clearing the wrong trial bit (logic_bench) and the follower drawn without its
+deep n-well (LVS).
 
 The main bench calibrates four bolometers at 140, 180, 220 and 260 nA, set at each corner from the bolometer's own
 voltage, with the channel's own loop (follower, CDS, comparator, search logic in d_cosim and the bench VSupp
 source through 20 kOhm). It then integrates a dark and a 5 nA frame of 1 ms for each, each after 3 ms of idle,
-and prints the charge at the column line and the follower's gain (0.994 to 0.997) beside each charge figure. It
-takes 50 s at tt on one core.
+and judges the charge at the column line, with the node's figure and the follower's gain (0.996 to 0.997) beside
+it. It takes about 70 s a corner on one core, and the column bench as long (CI run of commit 00470a5).
+
+As an element of an array, the unit resets to 2.0 V, so it integrates from -2 to +5 nA, and a clamp on its
+integration node keeps a colder unit's sink saturated, so a neighbour's signal does not reach it through the
+shared vbn line. When its frame ends, a park level (1.0 V) is sampled onto its hold node, and the idle sink then
+draws a few nanoamperes from vrst instead of its frame current of about 200 nA. With the shares in the datasheet,
+an array of 160 x 120 units with 160 column feet at 60 frames/s draws about 12.9 mW at tt with its idle units
+parked, against 18.7 mW unparked (an estimate built from the power bench).
 
 A real-number SystemVerilog model of the channel (model/penbolo_channel.sv) is fitted by model/fit.py from
 block simulations that the model and residual benches run at their own corner and mismatch sample: the sink over
@@ -88,14 +103,17 @@ every code, the mirror output at each bias level, the node's range, the follower
 5 nA frame. The residual bench gives the model the mirror current the transistors carry at each level, runs the
 search logic on it in Icarus, applies each code found on the transistors and reads the residual as the reset
 level's current with the node held; the model bench runs the model's code on both and compares the output steps.
-Each takes 7 to 8 s a corner (doc/notes/model.md). The drift, frame, corner and 70 C rows are the project's own.
+Each takes 7 to 8 s a corner (doc/notes/model.md).
 
 Records too long for CI are make targets, outside CI, with their results in doc/records/: `make crossings`
-(each block's shortest bench at four crossings of process, supply, temperature and passives), `make
-charge-samples-100` (worst 1.43 %), `make mismatch-corners` (ten samples at ss_cold and ff_hot; worst charge
-2.04 %, and with the model's search residual 0.184 % and drift 0.483 %), `make drift-crossings` (the drift row
-with ten samples at each crossing; worst 0.481 % on the schematic), and `make model-records` (the search on
-the model at every bias from 130 to 270 nA and the transfer from 0 to 5 nA, at each corner).
+(each block's shortest bench, the range and the column bench at four crossings of process, supply, temperature
+and passives; worst range 0.455 %, crosstalk 0.0158 %), `make charge-samples-100` (worst 1.24 %), `make
+mismatch-corners` (ten samples at ss_cold and ff_hot; worst charge 1.64 %, residual 0.157 % and drift 0.413 %),
+`make drift-crossings` (the drift row with ten samples at each crossing; worst 0.404 %), and `make
+model-records` (the search on the model at every bias from 130 to 270 nA and the transfer from 0 to 5 nA, at
+each corner). Those records ran on commits 36b55e2 and 3b68bf9. Commit 00470a5 changes none of their circuits
+or layout, and of their benches only the column bench (its tie to ground and its checks), whose crosstalk at
+the crossings ran before that change.
 
 ## Using it
 

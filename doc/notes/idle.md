@@ -28,7 +28,7 @@ With no bolometer selected the idle switch holds nint at vrst, so the reset leve
 | park_na | the parked sink's current, 2045 to 2095 us |
 | restart_us | time from the end of the next sample (2102.1 us) to the end of the last 10 us window in which the parked run's sink is more than 0.01% away from the unparked run's |
 
-The restart compares the two runs window by window, one comparator clock period each, so that the hold node's own creep after a sample (about 0.005% of the sink per ms at tt) and the clock's edges drop out.
+The restart compares the two runs window by window, 10 us each, so that the hold node's own creep after a sample (about 0.005% of the sink per ms at tt) drops out. The comparator's clock stops in a low phase at 1072 us, once the frame has been read, and both runs take steps of up to 1 us. With the clock running through the idle stretches and steps of 0.1 us the bench took about 100 s a corner; it now takes about 47 s (CI run of commit 00470a5), the idle figures moved by about 0.03 nA and the channel's power at tt from 11.433 to 11.469 uW.
 
 ## Results
 

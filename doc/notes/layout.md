@@ -102,7 +102,7 @@ The figures below come from `signoff run signoff/readout_unit.toml`, `signoff ru
 | LVS | 56 devices and 21 ports match | 224 devices and 48 ports match |
 | extraction, capacitance only | 1017 fF of wiring | 4064 fF of wiring |
 | fault `follower_without_deep_nwell` | caught by LVS: nfol merges with vss | none listed |
-| verdict | SIGNOFF PASS | SIGNOFF OPEN, on tile_crosstalk alone |
+| verdict | SIGNOFF PASS | SIGNOFF OPEN, on tile_crosstalk alone (its bench was not yet written) |
 
 The unit's one row is the mirror ratio, the mirror's output current into nint over the selected bolometer's current, with nint held at 2.5 V through the reset switch and the sink off. The bench is `benches/unit_mirror.sp`.
 
@@ -112,7 +112,9 @@ The unit's one row is the mirror ratio, the mirror's output current into nint ov
 | ss_cold, 4.5 V, -20 C | 202.19 nA | 208.09 nA | 1.0292 | 1.02 to 1.045 |
 | ff_hot, 5.5 V, 70 C | 218.51 nA | 225.08 nA | 1.0300 | 1.02 to 1.045 |
 
-The tile's one row, `tile_crosstalk`, is the change of a calibrated unit's output charge when the other unit of its column integrates -5, 0 or +10 nA instead of a dark frame, on the extracted tile, at most 0.1% of 5 pC. Its bench comes with the column bench, so the row stays open in `signoff/pending`.
+Those ratios are of the mirror output at W=6.19. With the output at W=6.25 (readout unit note, "Mirror ratio") the CI run of commit 00470a5 gives 1.0391 at tt, 1.0384 at ss_cold and 1.0395 at ff_hot.
+
+The tile's one row, `tile_crosstalk`, is the change of a calibrated unit's output charge when the other unit of its column integrates -5, 0 or +10 nA instead of a dark frame, on the extracted tile, at most 0.1% of 5 pC. Its bench, benches/tile_crosstalk.sp, runs the column bench's frames on the tile's column 0. In the CI run of commit 00470a5 it gives 0.0134% at tt, 0.0126% at ss_cold and 0.0134% at ff_hot, and the tile's configuration ends SIGNOFF PASS.
 
 ## Coupling onto the hold and integration nodes
 
@@ -129,6 +131,8 @@ The tile's one row, `tile_crosstalk`, is the change of a calibrated unit's outpu
 | triode inner nodes and nsrc | 1.05 fF | 0.01 V | 0.011 fC |
 | vss, vdd, vbn, vinj of the row below | 51.0 fF | 0 V | 0 |
 | total | | | 0.427 fC |
+
+The table above took the VSupp line's swing as 2.2 V, the column line's as 2.3 V and the node's as 1.71 V. The park level (1.0 V) and the bipolar range widen them to 3.0 V, 2.65 V and 2.47 V, and `make coupling` on commit 00470a5 then gives 0.121 fC from the VSupp line, 0.042 fC from the column line and 0.464 fC in all.
 
 The limit is 0.5 fC. nint, sel1 to sel4 and rst of the unit, and every other net of the neighbours put no extracted capacitance onto nhold. The same count on `signoff extract signoff/readout_unit.toml` of the unit alone gives 0.420 fC, the same nets without the neighbour's bolometer line.
 
@@ -183,4 +187,4 @@ The failures below were met in the first drawing of the unit, before it tiled.
 
 ## Not checked
 
-The extraction is capacitance only, so the wiring resistance of the mirror's long links, of the MIM plates and of the lines across the array is not simulated. Antenna and density rules are not run by signoff for these configurations. The mirror ratio row runs without mismatch samples. The coupling check is run by `make coupling` and tested by `make test`; no signoff row holds it. The tile's crosstalk row is open until its bench exists. LVS of the scratch sizes was not run.
+The extraction is capacitance only, so the wiring resistance of the mirror's long links, of the MIM plates and of the lines across the array is not simulated. Antenna and density rules are not run by signoff for these configurations. The mirror ratio row runs without mismatch samples. The coupling check is run by `make coupling` and tested by `make test`; no signoff row holds it. LVS of the scratch sizes was not run.
