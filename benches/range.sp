@@ -152,6 +152,13 @@ foreach target 0 140e-9 260e-9
   let node_low_charge_pc = (low_end - low_start - dark_step) * cint_pf
   let node_range_pct = abs(node_low_charge_pc + 0.4 * node_high_charge_pc) / 5 * 100
   echo "bias level $target: $&bias_na nA, code $code"
+
+  * A search on a rail code, or a +5 nA frame far from 5 pC, means frames
+  * that never left a rail, whose -2 nA point would sit on the line.
+  if $code = 0 or $code = 1023 or high_charge_pc < 4 or high_charge_pc > 6
+    echo "Error: frames not calibrated at bias level $target (code $code, +5 nA charge $&high_charge_pc pC)"
+    quit 1
+  end
   print bias_na cal_code cint_pf col_dark_step high_charge_pc low_charge_pc range_pct
   print dark_step node_high_charge_pc node_low_charge_pc node_range_pct high_end low_end col_low_end
 end
