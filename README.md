@@ -33,7 +33,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: how the 
 levels, timing, key parameters, curves and known limits.
 
 Every figure below comes from one `.ci/run` of commit 00470a5 in a clean clone with an empty HOME (5 min 44 s on
-8 cores, 23.7 CPU-minutes of user and system time for the build, the tests and the three sign-offs). The
+8 cores, 23.7 CPU-minutes of user and system time for the build, the tests and the three sign-offs; the run
+of commit 6ace509, which adds a check to the range bench, printed the same figures in 4 min 45 s). The
 readout unit is simulated from its extracted layout (capacitance only), and the column reference and the
 comparator from their schematics; signoff's own table calls such a run "on the schematic" because the column
 blocks have no layout. Worst values over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives)

@@ -53,3 +53,5 @@ The restart takes 150 to 270 us to come within 0.01%, through VBN: the restart t
 ## Design failures
 
 **Restart read against a creeping frame value.** The first restart figure took the frame value from the parked run itself, 2 ms after the next sample, and read 1894 us at tt. After a sample the hold node creeps by about 0.005% of the sink per ms (the hold row's figure), which is half of the 0.01% window, so the sink crossed the window's edge again near the end of the run. Taking the unparked run as the frame value at the same instant first failed the other way at ss_cold and read about 810 us at ff_hot, because points interpolated across the comparator clock's edges differ between the two runs. Fix: compare the two runs' mean sink in windows of one clock period (10 us); the restart then reads 150 to 270 us, where the written-out waveforms show the sink within 0.003% of the unparked run by 300 us after the sample.
+
+**Park windows in the frame bench undershooting.** The frame bench puts the park level on its moving VSupp line for 4 us in every row slot. With 10 ns edges on the window, the line read 0.82 V at its lowest in the moving run at tt, 0.18 V under the park level, where a line driven through 20 kOhm onto about 2.5 pF cannot go: the undershoot came from the integration step across the 3 V edge. Fix: the window's edges take 100 ns, and the line's lowest level is then 0.98 V (`signoff sim` of a copy of the bench with extra measures at tt, commit 00470a5's tree). The frame rows moved by under 0.002 %.
