@@ -40,7 +40,8 @@ comparator from their schematics; signoff's own table calls such a run "on the s
 blocks have no layout. Worst values over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -20 C, high passives)
 and ff_hot (5.5 V, 70 C, low passives). Rows marked "10 samples" take ten fixed-seed mismatch samples at tt,
 and the rows below them hold the same figure nominal at each corner. Every charge figure is the column line's
-step times that corner's C_INT. All three configurations ended SIGNOFF PASS, and signoff/pending is empty.
+step in the 5 nA frame less its step in the dark frame, times that corner's C_INT. All three configurations
+ended SIGNOFF PASS, and signoff/pending is empty.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|

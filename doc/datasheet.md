@@ -208,9 +208,9 @@ schematics, and `make datasheet-plots` prints the sink, swing and charge figures
 | comparator delay from clk to dec | 101 | 101 | 105 | ns | comparator note, schematic |
 | comparator offset at col, 3 sigma, 10 samples at tt | | 3.2 | | mV | comparator note, schematic |
 
-Every charge figure is the column line's step times that corner's C_INT, and the benches print the
-integration node's figure beside it. At tt the node's charge is 0.31 % above the column line's, by the
-follower's gain of 0.9969.
+Every charge figure is the column line's step in the 5 nA frame less its step in the dark frame, times that
+corner's C_INT, and the benches print the integration node's figure beside it. At tt the node's charge is
+0.31 % above the column line's, by the follower's gain of 0.9969.
 
 The same runs on the schematic of the unit (the `-schematic` runs) give a sink of 89.33 to 105.75 nA at code
 0 and 278.79 to 293.60 nA at code 1023, a step of 1.391 to 1.721 V, INL of 0.178 to 0.353 %, and a charge
@@ -388,9 +388,9 @@ current to the substrate (see Known limits). The INL row holds the largest devia
 
 Charge error at tt after calibration at about 140 nA, the bolometer's own bias and 260 nA, nominal and over
 ten fixed-seed mismatch samples, on the extracted unit (filled) and its schematic (open), each the column
-line's step times C_INT. Run charge-extracted (commit 3b68bf9 with no file changed) and run charge-schematic
-(commit 3b68bf9 with the Mismatch records changed, which no bench reads). The dotted lines are the
-specification's 3 % limit.
+line's step in the 5 nA frame less its step in the dark frame, times the C_INT at tt. Run charge-extracted
+(commit 3b68bf9 with no file changed) and run charge-schematic (commit 3b68bf9 with the Mismatch records
+changed, which no bench reads). The dotted lines are the specification's 3 % limit.
 
 ![Residual against the bias](plots/residual_against_bias.png)
 
